@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation only. Each finding
+below names the case that fails, how serious it is, the fix that the design carries, and the
+test or run that now covers it. A second review added cases S1 to S5. Where the part that a fix
+needs is not built yet, the row says so, and the part stands in ``signoff/pending``.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Wordline enables started from the raw clock would open the new row before the
+       registered address reaches it through predecode at ss 1.08 V, so the previous row's
+       wordline is still on and a stored 1 reads as 0. The write port has the same window.
+     - fatal
+     - A toggle flop ``GO`` in the control, clocked with the address flops, starts the macro's
+       timing on each edge. A two-stage delay after the edge detector and two gate pairs put
+       RWLE and WWLE after the predecoded address.
+     - ``access`` and ``pattern``: ``addr_gap_ps`` from the last RA or WA crossing to RWLE or
+       WWLE, which fails the run below 150 ps.
+   * - R2
+     - A write bitline swinging beside a floating RBL couples about 135 mV into it at 0.9 V, so a
+       stored 1 reads as 0 against REF.
+     - fatal
+     - PCHB releases the read lines only after the write drivers have settled, and RWLE follows
+       one gate pair later. Each column holds 2.7 fF between WBL and RBL as a coupling
+       capacitor between the nets.
+     - ``pattern`` with concurrent writes of inverted data, ``margin`` on the schematic with the
+       coupling capacitor. The extracted slice is not drawn yet.
+   * - R3
+     - Sixteen isolation devices inject charge into REF against one into a data line, so REF
+       rises far more than RBL at ISO and a stored 1 reads with a negative differential.
+       Kickback at SAE has the same asymmetry.
+     - fatal
+     - REF is built as sixteen data lines in one: every reference row holds eight cell
+       stacks (sixteen half-strength stacks), the REF precharge has sixteen fingers of the data
+       device, and a MIM capacitor pads C_REF to sixteen data bitlines.
+     - ``access`` prints ``ref_slope_ratio`` and ``iso_step_mv``; ``margin`` holds all sixteen
+       sense amplifiers on REF.
+   * - R4
+     - A margin bench with one sense amplifier on REF lets REF fall too fast and fires ISO and
+       SAE early on a light load, a bench artefact.
+     - fatal
+     - The margin bench holds the timing, replica, read decoder, the slice with the full
+       reference column, and fifteen dummy bitlines each with its own sense amplifier on REF,
+       ISO and SAE.
+     - ``margin``. Its agreement with the access bench's slopes and sense instant at tt 0.9 V is
+       not compared by a test yet.
+   * - R5
+     - Standby leakage read on VDDA alone misses precharge and write-driver paths on VDD.
+     - serious
+     - Bitline and REF precharge and the write drivers sit on VDDA. The leakage bench runs two
+       stored patterns and prints VDD beside VDDA.
+     - ``leakage`` with all cells at QB high and write data opposite in fifteen rows, and with
+       all cells at QB low.
+   * - R6
+     - From an operating point every cell and SR latch starts at mid-rail, which inflates
+       leakage and power.
+     - serious
+     - Every deck gives each cell's Q node and each SR latch an ``.ic`` of a known pattern, without
+       ``uic``.
+     - ``helda.measure`` fails any access or pattern run in which a cell holds less than VDD/2
+       between Q and QB (``weak_cells``). The planted copy of a deck without initial
+       conditions is not built yet.
+   * - R7
+     - The whole macro with its control costs about 45 s of CPU a simulated cycle, so a
+       37-cycle pattern run exceeds a 30-minute limit.
+     - serious
+     - Heavy benches set ``minutes = 90``, save only measured nets and the cell hold vectors,
+       and give ``tran`` a 0.25 ns maximum step.
+     - The access bench logs CPU time and iterations (``rusage``); README records them.
+   * - R8
+     - A model row with no samples has zero sigmas and its vmin follows the mean alone.
+     - serious
+     - The model must draw its sigmas from the same corner's mismatch sections, print them and
+       fail on a zero.
+     - Not built yet (model bench).
+   * - R9
+     - The write trip as the lower of two sides understates the sigma, so a failing side can pass.
+     - minor
+     - Each side has its own rows, ``trip_q_mv`` and ``trip_qb_mv``.
+     - ``wtrip`` rows; pytest on the measurement with the two sides in both orders.
+   * - R10
+     - After a write-through, a read-disabled cycle cleared ``byp_q`` and showed the array's
+       read of the row being written.
+     - minor
+     - ``byp_q`` loads only in read cycles.
+     - ``access`` has a write-through followed by a cycle with REN low and then a read of the
+       same row from the array. The Icarus bench is not built yet.
+   * - S1
+     - No binding row judges the extracted slice, so 20 % more line capacitance after
+       extraction could move the margin below its limit unseen.
+     - serious
+     - Once the slice is drawn, its extracted netlist replaces column 0 and the reference
+       column in the benches of ``signoff/helda.toml``, and the extracted cell is used in
+       ``wtrip``.
+     - Not built yet (drawn slice).
+   * - S2
+     - The margin taken at SAE credits differential that develops after the latch is isolated.
+     - serious
+     - ``margin`` takes RBL minus REF at the instant ISO crosses VDD/2 and subtracts the
+       offset found by bisection on the same sense amplifier. No SAE delay term is added.
+     - ``margin``; pytest of ``helda.measure`` on synthetic lines.
+   * - S3
+     - The simulated control has no clock tree or routed wires, so a late address bit in the
+       routed control could open the previous write row.
+     - serious
+     - The routed netlist with its clock tree replaces the synthesised one in the access and
+       pattern decks once the flow is built. The address gap check already fails below 150 ps.
+     - Not built yet (flow).
+   * - S4
+     - Asserting reset with the clock stopped low makes a GO edge that would release precharge
+       with no clock edge to restore it.
+     - serious
+     - The cycle latch in ``helda_timing`` is cleared while CLK is low, and PCHB, WWLE, RWLE
+       and SAE are gated by it, so a GO edge in the low phase does nothing.
+     - ``access`` stops the clock low, asserts reset for 5 ns, waits, and reads at once.
+   * - S5
+     - The pin table allows a 5 ns high phase, which no bench applied.
+     - serious
+     - Every whole-macro deck drives CLK with a 5 ns high phase.
+     - ``access`` and ``pattern`` (``high_ns`` = 5 in their schedules).

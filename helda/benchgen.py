@@ -1,0 +1,468 @@
+# HELDA bench decks
+#
+# Writes the whole-macro decks (access, pattern, power, leakage) and their schedules
+# under benches/. Run as `python3 -m helda.benchgen` (make benches).
+
+import json
+import sys
+from pathlib import Path
+
+PERIOD_NS = 12.5
+HIGH_NS = 5.0
+EDGE_NS = 0.1
+SOURCE_OHMS = "1k"
+INPUT_DELAY_NS = 1.0
+END_MARGIN_NS = 1.0
+GRID_NS = 0.25
+
+BITS = 16
+ROWS = 16
+
+PARENTS = ["helda_refcolumn", "helda_column", "helda_slice", "helda_macro", "helda_top"]
+
+
+def cell_path(top, row, column):
+    if column == 0:
+        return f"{top}.xmac.xs0.xcol.xc{row}"
+    return f"{top}.xmac.xcol{column}.xc{row}"
+
+
+def sense_path(top, column):
+    if column == 0:
+        return f"{top}.xmac.xs0.xcol.xsa"
+    return f"{top}.xmac.xcol{column}.xsa"
+
+
+def checkerboard(row):
+    return 0xAAAA if row % 2 == 0 else 0x5555
+
+
+def initial_pattern(row):
+    return ((row * 0x1111) ^ 0x0F0F) & 0xFFFF
+
+
+class Cycle:
+    def __init__(self, edge, read=None, write=None, expect=None, label=""):
+        self.edge = edge
+        self.read = read
+        self.write = write
+        self.expect = expect
+        self.label = label
+
+
+class Stimulus:
+    """Piecewise-linear inputs that change INPUT_DELAY_NS after each clock edge."""
+
+    def __init__(self):
+        self.levels = {}
+
+    def set(self, name, time, value):
+        self.levels.setdefault(name, []).append((time, value))
+
+    def source(self, name, node):
+        points = ["0 0"]
+        level = 0
+        for time, value in sorted(self.levels.get(name, [])):
+            if value == level:
+                continue
+            points.append(f"{time:.3f}n {'{vdd}' if level else '0'}")
+            points.append(f"{time + EDGE_NS:.3f}n {'{vdd}' if value else '0'}")
+            level = value
+        return [f"V{name} {name}_src 0 pwl({' '.join(points)})", f"R{name} {name}_src {node} {SOURCE_OHMS}"]
+
+
+def clock_source(edges, end):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge:.3f}n 0", f"{edge + EDGE_NS:.3f}n {{vdd}}",
+                   f"{edge + HIGH_NS:.3f}n {{vdd}}", f"{edge + HIGH_NS + EDGE_NS:.3f}n 0"]
+    return [f"VCLK clk_src 0 pwl({' '.join(points)})", f"RCLK clk_src clk {SOURCE_OHMS}"]
+
+
+def port_nodes(prefix):
+    return " ".join(f"{prefix}{bit}" for bit in reversed(range(BITS)))
+
+
+def top_instance(name, suffix, supplies):
+    address = lambda p: " ".join(f"{p}{b}{suffix}" for b in (3, 2, 1, 0))
+    data = lambda p: " ".join(f"{p}{b}{suffix}" for b in reversed(range(BITS)))
+    return (f"X{name} clk rst_n ren{suffix} {address('raddr')} wen{suffix} {address('waddr')} "
+            f"{data('wdata')} {data('rdata')} {supplies} 0 helda_top")
+
+
+def drive_cycles(stimulus, cycles, suffix="", data_of=None):
+    # inputs of a cycle change one input delay after the edge before it
+    for cycle in cycles:
+        change = max(0.5, cycle.edge - PERIOD_NS + INPUT_DELAY_NS)
+        stimulus.set(f"ren{suffix}", change, 1 if cycle.read is not None else 0)
+        stimulus.set(f"wen{suffix}", change, 1 if cycle.write is not None else 0)
+        if cycle.read is not None:
+            for bit in range(4):
+                stimulus.set(f"raddr{bit}{suffix}", change, (cycle.read >> bit) & 1)
+        if cycle.write is not None:
+            row, word = cycle.write
+            if data_of is not None:
+                word = data_of(word)
+            for bit in range(4):
+                stimulus.set(f"waddr{bit}{suffix}", change, (row >> bit) & 1)
+            for bit in range(BITS):
+                stimulus.set(f"wdata{bit}{suffix}", change, (word >> bit) & 1)
+
+
+def initial_conditions(top, pattern):
+    lines = []
+    for row in range(ROWS):
+        word = pattern(row)
+        values = " ".join(
+            f"v({cell_path(top, row, column)}.q)={'{vdd}' if (word >> column) & 1 else '0'}"
+            for column in range(BITS))
+        lines.append(f".ic {values}")
+    for column in range(BITS):
+        lines.append(f".ic v({sense_path(top, column)}.srq)=0 v({sense_path(top, column)}.srqb)={{vdd}}")
+    return lines
+
+
+def header(title):
+    lines = [title]
+    lines += [f".include spice/{name}.sp" for name in PARENTS]
+    lines += ["", "* supplies", "VDDA vdda 0 {vdd}", "VDD vdd 0 {vdd}", "VDDL vddl 0 {vdd}"]
+    return lines
+
+
+def reset_source(release_ns, pulses=()):
+    points = ["0 0", f"{release_ns:.3f}n 0", f"{release_ns + EDGE_NS:.3f}n {{vdd}}"]
+    for start, stop in pulses:
+        points += [f"{start:.3f}n {{vdd}}", f"{start + EDGE_NS:.3f}n 0",
+                   f"{stop:.3f}n 0", f"{stop + EDGE_NS:.3f}n {{vdd}}"]
+    return [f"VRST rst_n_src 0 pwl({' '.join(points)})", f"RRST rst_n_src rst_n {SOURCE_OHMS}"]
+
+
+def hold_times(cycles, end):
+    times = [GRID_NS] + [cycle.edge - GRID_NS for cycle in cycles[1:]] + [end - GRID_NS]
+    return sorted(set(round(t / GRID_NS) * GRID_NS for t in times))
+
+
+def function_deck(name, title, cycles, end, pattern, reset_pulses=()):
+    top = "xtop"
+    macro = f"{top}.xmac"
+    stimulus = Stimulus()
+    drive_cycles(stimulus, cycles)
+
+    lines = header(title)
+    lines += ["", "* clock, reset and inputs through the source resistance"]
+    lines += clock_source([c.edge for c in cycles], end)
+    lines += reset_source(1.0, reset_pulses)
+    inputs = ["ren", "wen"] + [f"raddr{b}" for b in range(4)] + [f"waddr{b}" for b in range(4)]
+    inputs += [f"wdata{b}" for b in range(BITS)]
+    for node in inputs:
+        lines += stimulus.source(node, node)
+    lines += ["", "* register file with its control", top_instance("TOP", "", "vdda vdd vddl")]
+    lines += ["", "* output load"]
+    lines += [f"CRD{bit} rdata{bit} 0 20f" for bit in range(BITS)]
+    lines += ["", "* known start pattern"]
+    lines += initial_conditions(top, pattern)
+
+    nets = {
+        "clk": "v(clk)",
+        "rdata": [f"v(rdata{b})" for b in reversed(range(BITS))],
+        "ra": [f"v({top}.ra{b})" for b in (3, 2, 1, 0)],
+        "wa": [f"v({top}.wa{b})" for b in (3, 2, 1, 0)],
+        "rwle": f"v({macro}.rwle)",
+        "wwle": f"v({macro}.wwle)",
+        "rbl": f"v({macro}.rbl0)",
+        "ref": f"v({macro}.ref)",
+        "iso": f"v({macro}.iso)",
+        "sae": f"v({macro}.sae)",
+    }
+    wave = [nets["clk"]] + nets["rdata"] + nets["ra"] + nets["wa"]
+    wave += [nets[k] for k in ("rwle", "wwle", "rbl", "ref", "iso", "sae")]
+    holds = []
+    saves = list(wave)
+    for row in range(ROWS):
+        for column in range(BITS):
+            path = cell_path(top, row, column)
+            saves += [f"v({path}.q)", f"v({path}.qb)"]
+            holds.append((f"hold_r{row}c{column}", f"v({path}.q) - v({path}.qb)"))
+
+    lines += ["", f".tran {GRID_NS}n {end}n 0 {GRID_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [_wrap("save", saves)]
+    lines += ["run", "rusage all"]
+    lines += [_wrap("wrdata wave.txt", wave)]
+    lines += ["", "* cell hold check on the print grid"]
+    lines += [f"let {name} = {expr}" for name, expr in holds]
+    lines += [_wrap("linearize", [name for name, _ in holds])]
+    lines += [_wrap("wrdata cells.txt", [name for name, _ in holds])]
+    lines += [".endc", ".end"]
+
+    reads = [{"edge_ns": c.edge, "expect": c.expect, "label": c.label} for c in cycles if c.read is not None]
+    schedule = {
+        "bench": name,
+        "period_ns": PERIOD_NS,
+        "high_ns": HIGH_NS,
+        "end_ns": end,
+        "nets": nets,
+        "reads": reads,
+        "gap_cycles": [c.edge for c in cycles if c.read is not None],
+        "write_edges_ns": [c.edge for c in cycles if c.write is not None],
+        "hold_ns": hold_times(cycles, end),
+    }
+    return lines, schedule
+
+
+def _wrap(command, items, width=16):
+    # save accumulates, so a long list is split over several commands
+    if command != "save":
+        return f"{command} " + " ".join(items)
+    return "\n".join(f"save {' '.join(items[i:i + width])}" for i in range(0, len(items), width))
+
+
+def access_cycles():
+    # the clock stops low after the first cycle while reset toggles GO, then reads follow at once
+    first = 5.0
+    restart = 40.0
+    edges = [first] + [restart + k * PERIOD_NS for k in range(7)]
+    plan = [
+        (None, (3, 0xA5A5), None, "write before reset"),
+        (3, (5, 0x5A5A), 0xA5A5, "first read after reset"),
+        (5, (9, 0xFFFF), 0x5A5A, "inverse word"),
+        (9, (9, 0x3C3C), 0x3C3C, "write-through"),
+        (None, (12, 0x0000), None, "read disabled after write-through"),
+        (9, (2, 0xC3C3), 0x3C3C, "array after write-through"),
+        (12, None, 0x0000, "all zero"),
+        (2, None, 0xC3C3, "last write"),
+    ]
+    cycles = [Cycle(edge, read, write, expect, label) for edge, (read, write, expect, label) in zip(edges, plan)]
+    return cycles, edges[-1] + PERIOD_NS + END_MARGIN_NS, [(15.0, 20.0)]
+
+
+def pattern_cycles():
+    first = 5.0
+    cycles = []
+    edge = first
+    for k in range(ROWS):
+        write = (k - 1, checkerboard(k - 1) ^ 0xFFFF) if k > 0 else None
+        cycles.append(Cycle(edge, k, write, checkerboard(k), f"checkerboard row {k}"))
+        edge += PERIOD_NS
+    for k in range(ROWS):
+        write = (ROWS - 1, checkerboard(ROWS - 1) ^ 0xFFFF) if k == 0 else (k - 1, checkerboard(k - 1))
+        cycles.append(Cycle(edge, k, write, checkerboard(k) ^ 0xFFFF, f"inverse row {k}"))
+        edge += PERIOD_NS
+    modified = checkerboard(6) ^ 0x0F0F
+    cycles.append(Cycle(edge, 6, (15, checkerboard(15)), checkerboard(6), "read before modify"))
+    edge += PERIOD_NS
+    cycles.append(Cycle(edge, 6, (6, modified), modified, "write back, bypass"))
+    edge += PERIOD_NS
+    cycles.append(Cycle(edge, 6, (7, checkerboard(7) ^ 0x00FF), modified, "modified word from the array"))
+    edge += PERIOD_NS
+    cycles.append(Cycle(edge, 7, None, checkerboard(7) ^ 0x00FF, "neighbour row"))
+    edge += PERIOD_NS
+    return cycles, edge + END_MARGIN_NS
+
+
+def access_deck():
+    cycles, end, pulses = access_cycles()
+    lines, schedule = function_deck("access", "HELDA access: clock to read data, whole register file with control",
+                                    cycles, end, initial_pattern, pulses)
+    slope = next(c.edge for c in cycles if c.expect is not None and c.read is not None and not c.expect & 1
+                 and "write-through" not in c.label)
+    schedule["slope_read_ns"] = slope
+    return lines, schedule
+
+
+def pattern_deck():
+    cycles, end = pattern_cycles()
+    return function_deck("pattern", "HELDA pattern: checkerboard, inverse and read-modify-write at 80 MHz",
+                         cycles, end, checkerboard)
+
+
+def power_deck():
+    top = "xtop"
+    cycles = []
+    edge = 5.0
+    for k in range(9):
+        word = 0xFFFF if k % 2 == 0 else 0x0000
+        cycles.append(Cycle(edge, k, (k + 8, word), None, "power"))
+        edge += PERIOD_NS
+    end = edge
+    stimulus = Stimulus()
+    drive_cycles(stimulus, cycles)
+    lines = header("HELDA power: a read and a write every cycle at 80 MHz, toggling data")
+    lines += ["", "* clock, reset and inputs through the source resistance"]
+    lines += clock_source([c.edge for c in cycles], end)
+    lines += reset_source(1.0)
+    inputs = ["ren", "wen"] + [f"raddr{b}" for b in range(4)] + [f"waddr{b}" for b in range(4)]
+    inputs += [f"wdata{b}" for b in range(BITS)]
+    for node in inputs:
+        lines += stimulus.source(node, node)
+    lines += ["", "* register file with its control", top_instance("TOP", "", "vdda vdd vddl")]
+    lines += ["", "* output load"] + [f"CRD{bit} rdata{bit} 0 20f" for bit in range(BITS)]
+    lines += ["", "* every word written"] + initial_conditions(top, initial_pattern)
+    lines += ["", f".tran {GRID_NS}n {end}n 0 {GRID_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save i(vdda) i(vdd) v(clk)", "run", "rusage all", "wrdata wave.txt i(vdda) i(vdd) v(clk)", ".endc", ".end"]
+    schedule = {
+        "bench": "power",
+        "period_ns": PERIOD_NS,
+        "high_ns": HIGH_NS,
+        "end_ns": end,
+        "nets": {"ivdda": "i(vdda)", "ivdd": "i(vdd)"},
+        "window_ns": [cycles[1].edge, end],
+    }
+    return lines, schedule
+
+
+def leakage_deck():
+    # Each copy writes one row in a single cycle, so its write data is opposite to the other fifteen rows.
+    cycles = [Cycle(5.0, None, (15, 0xFFFF), None, "set write data")]
+    end = 45.0
+    stimulus = Stimulus()
+    drive_cycles(stimulus, cycles, suffix="_a")
+    drive_cycles(stimulus, cycles, suffix="_b", data_of=lambda word: word ^ 0xFFFF)
+    lines = header("HELDA standby leakage: clock stopped low, two stored patterns")
+    lines += ["VDDA_B vdda_b 0 {vdd}", "VDD_B vdd_b 0 {vdd}"]
+    lines += ["", "* clock, reset and inputs through the source resistance"]
+    lines += clock_source([c.edge for c in cycles], end)
+    lines += reset_source(1.0)
+    for suffix in ("_a", "_b"):
+        inputs = ["ren", "wen"] + [f"raddr{b}" for b in range(4)] + [f"waddr{b}" for b in range(4)]
+        inputs += [f"wdata{b}" for b in range(BITS)]
+        for node in inputs:
+            lines += stimulus.source(node + suffix, node + suffix)
+    lines += ["", "* copy a stores QB high everywhere, copy b QB low"]
+    lines += [top_instance("A", "_a", "vdda vdd vddl")]
+    lines += [top_instance("B", "_b", "vdda_b vdd_b vddl")]
+    lines += initial_conditions("xa", lambda row: 0x0000)
+    lines += initial_conditions("xb", lambda row: 0xFFFF)
+    lines += ["", f".tran {GRID_NS}n {end}n 0 {GRID_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save i(vdda) i(vdd) i(vdda_b) i(vdd_b)", "run", "rusage all",
+              "wrdata wave.txt i(vdda) i(vdd) i(vdda_b) i(vdd_b)", ".endc", ".end"]
+    schedule = {
+        "bench": "leakage",
+        "end_ns": end,
+        "nets": {},
+        "patterns": [{"label": "qb_high", "ivdda": "i(vdda)", "ivdd": "i(vdd)"},
+                     {"label": "qb_low", "ivdda": "i(vdda_b)", "ivdd": "i(vdd_b)"}],
+        "window_ns": [35.0, end],
+    }
+    return lines, schedule
+
+
+def margin_deck():
+    # Two read cycles of the slice under its own timing, then the offset of the same sense
+    # amplifier by bisection with the wordlines held off and both lines driven from sources.
+    edges = [3.0, 3.0 + PERIOD_NS]
+    end = edges[-1] + PERIOD_NS
+    go_delay = 0.4
+    rows = list(reversed(range(ROWS)))
+    rwl = " ".join(f"rwl{r}" for r in rows)
+    wwl = " ".join("0" for _ in rows)
+    stimulus = Stimulus()
+    for k, edge in enumerate(edges):
+        stimulus.set("go", edge + go_delay, (k + 1) % 2)
+    stimulus.set("ra0", edges[1] + go_delay, 1)
+
+    lines = ["HELDA read margin: differential at isolation less the sense amplifier's own offset"]
+    lines += [f".include spice/{name}.sp" for name in ("helda_refcolumn", "helda_column", "helda_slice")]
+    lines += ["", "* mode 0 reads the array, mode 1 holds the wordlines off and drives both lines",
+              ".param mode=0 dv=0 vcm={vdd}", "",
+              "* supplies", "VDDA vdda 0 {vdd}", "VDD vdd 0 {vdd}", "",
+              "* clock and the control's outputs through the source resistance"]
+    lines += clock_source(edges, end)
+    lines += stimulus.source("go", "go")
+    lines += stimulus.source("ra0", "ra0")
+    lines += ["VRE re 0 {vdd}", "VWE we 0 0", "VRA3 ra3 0 0", "VRA2 ra2 0 0", "VRA1 ra1 0 0", "",
+              "* timing, replica and read decoder",
+              "XTIM go clk re we rblr pchb rwle rwlr wwle iso sae vdd 0 helda_timing",
+              "XREP rwlr pchb rblr vdd 0 helda_replica",
+              f"XDEC ra3 ra2 ra1 ra0 en {rwl} vdd 0 helda_rowdec",
+              "RENA rwle en {mode > 0.5 ? 1e12 : 1}",
+              "RENB en 0 {mode > 0.5 ? 1 : 1e12}", "",
+              "* wordline wire and the other fifteen columns' access gates"]
+    for r in range(ROWS):
+        lines.append(f"XWR{r} rwl{r} 0 cparasitic c=11f")
+        lines.append(f"XWG{r} 0 rwl{r} 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u")
+    lines += ["", "* column 0 and the reference column",
+              f"XS {rwl} {wwl} pchb iso sae ref 0 q0 rbl0 vdda vdd 0 helda_slice",
+              "CQ0 q0 0 5f", "",
+              "* fifteen dummy bitlines, each with its own sense amplifier on REF"]
+    for k in range(1, BITS):
+        lines += [f"XPD{k} pchb dbl{k} vdda helda_precharge",
+                  f"XSD{k} iso sae dbl{k} ref dq{k} vdd 0 helda_sense",
+                  f"XLD{k} dbl{k} 0 cparasitic c=16f",
+                  f"CQD{k} dq{k} 0 5f"]
+    lines += ["", "* line sources for the offset search",
+              "VBLS bl_src 0 {vcm + dv}", "RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e12}",
+              "VREFS ref_src 0 {vcm}", "RREFS ref_src ref {mode > 0.5 ? 100 : 1e12}", "",
+              "* row 1 stores 1, every other row 0, so fifteen unselected cells leak on a '1' read"]
+    lines.append(".ic " + " ".join(f"v(xs.xcol.xc{r}.q)={'{vdd}' if r == 1 else '0'}" for r in range(ROWS)))
+    sense = ["xs.xcol.xsa"] + [f"xsd{k}" for k in range(1, BITS)]
+    lines += [f".ic v({path}.srq)=0 v({path}.srqb)={{vdd}}" for path in sense]
+    search = edges[0] + PERIOD_NS - 1.0
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save v(rbl0) v(ref) v(iso) v(q0) v(vdd)",
+              f"tran 20p {end}n 0 100p",
+              "wrdata wave.txt v(rbl0) v(ref) v(iso)", "",
+              "* common mode of the search from REF at the two isolation instants",
+              "let halfv = v(vdd)[0] / 2",
+              "set half = \"$&halfv\"",
+              f"meas tran tiso0 when v(iso)=$half rise=1 from={edges[0]}n",
+              f"meas tran tiso1 when v(iso)=$half rise=1 from={edges[1]}n",
+              "meas tran ref0 find v(ref) at=$&tiso0",
+              "meas tran ref1 find v(ref) at=$&tiso1",
+              "let vcmv = (ref0 + ref1) / 2",
+              "alterparam mode = 1",
+              "alterparam vcm = $&vcmv", "",
+              "* bisect on Q after the first read cycle",
+              "set low = -0.06",
+              "set high = 0.06",
+              "repeat 10",
+              "  let middle = ($low + $high) / 2",
+              "  set value = \"$&middle\"",
+              "  alterparam dv = $value",
+              "  reset",
+              f"  tran 20p {search}n 0 100p",
+              "  let qend = v(q0)[length(v(q0)) - 1]",
+              "  if qend > $half",
+              "    set high = $value",
+              "  else",
+              "    set low = $value",
+              "  end",
+              "end",
+              "let vos = ($low + $high) / 2",
+              "print vos > offset.txt",
+              ".endc", ".end"]
+    schedule = {
+        "bench": "margin",
+        "period_ns": PERIOD_NS,
+        "high_ns": HIGH_NS,
+        "end_ns": end,
+        "nets": {"rbl": "v(rbl0)", "ref": "v(ref)", "iso": "v(iso)"},
+        "read0_ns": edges[0],
+        "read1_ns": edges[1],
+    }
+    return lines, schedule
+
+
+DECKS = {
+    "access": access_deck,
+    "pattern": pattern_deck,
+    "power": power_deck,
+    "leakage": leakage_deck,
+    "margin": margin_deck,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    out = Path(argv[0]) if argv else Path("benches")
+    out.mkdir(parents=True, exist_ok=True)
+    for name, build in DECKS.items():
+        lines, schedule = build()
+        deck = out / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        (out / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
+        print(f"benchgen: wrote {deck} and its schedule")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+# Device tables
+PYTHON ?= python3
+
+.PHONY: tables
+tables:
+	$(PYTHON) helda/tables.py

@@ -1,0 +1,119 @@
+"""Control SPICE writer tests"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+KIT_SPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# expected nets of ctrl_small.json, by cell type and kit pin
+SMALL_CELLS = {
+    "sg13g2_dfrbpq_1": {"Q": "DOUT0", "CLK": "CLK", "D": "state_0_", "RESET_B": "VDDL"},
+    "sg13g2_mux2_1": {"X": "state_0_", "A0": "DOUT0", "A1": "DIN0", "S": "EN"},
+    "sg13g2_nand2_1": {"Y": "net11", "A": "DIN1", "B": "EN"},
+    "sg13g2_inv_1": {"Y": "DOUT1", "A": "net11"},
+    "sg13g2_nor2_1": {"Y": "FLAG", "A": "net11", "B": "VSS"},
+}
+
+
+def run_writer(netlist, output, *options):
+    print(f"running ctrl_spice on {Path(netlist).name}")
+    command = [sys.executable, "-m", "helda.ctrl_spice", "--kit", str(KIT_SPICE), *options, str(netlist), str(output)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def kit_pin_order():
+    pins = {}
+    for line in KIT_SPICE.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            pins[words[1]] = words[2:]
+    assert pins, f"no cells read from {KIT_SPICE}"
+    return pins
+
+
+def subckt_ports(text):
+    joined = re.sub(r"\n\+", " ", text)
+    headers = [line.split() for line in joined.splitlines() if line.lower().startswith(".subckt")]
+    assert len(headers) == 1, "expected exactly one .subckt"
+    return headers[0][1], headers[0][2:]
+
+
+@pytest.fixture
+def small(tmp_path):
+    output = tmp_path / "ctrl_small.sp"
+    result = run_writer(CASES / "ctrl_small.json", output, "--ports", "CLK EN DIN DOUT FLAG")
+    assert result.returncode == 0, result.stderr
+    return result, output.read_text()
+
+
+def test_port_order(small):
+    _, text = small
+    name, ports = subckt_ports(text)
+    assert name == "ctrl_small"
+    assert ports == ["CLK", "EN", "DIN1", "DIN0", "DOUT1", "DOUT0", "FLAG", "VDDL", "VSS"]
+
+
+def test_port_order_from_json(tmp_path):
+    output = tmp_path / "ctrl_small.sp"
+    result = run_writer(CASES / "ctrl_small.json", output)
+    assert result.returncode == 0, result.stderr
+    _, ports = subckt_ports(output.read_text())
+    assert ports == ["DOUT1", "DOUT0", "CLK", "FLAG", "DIN1", "DIN0", "EN", "VDDL", "VSS"]
+
+
+def test_cell_pins_follow_kit(small):
+    _, text = small
+    kit = kit_pin_order()
+    instances = [line.split() for line in text.splitlines() if line.startswith("X")]
+    assert sorted(words[-1] for words in instances) == sorted(SMALL_CELLS)
+
+    for words in instances:
+        kind = words[-1]
+        print(f"checking {words[0]} {kind}")
+        expected = dict(SMALL_CELLS[kind], VDD="VDDL", VSS="VSS")
+        assert words[1:-1] == [expected[pin] for pin in kit[kind]]
+
+
+def test_output_form(small):
+    result, text = small
+    first = text.splitlines()[0]
+    assert first.startswith("*") and "generated" in first and "helda/ctrl_spice.py" in first
+    assert not re.search(r"[\[\]\\$]", text.split("\n", 1)[1])
+    assert "sg13_lv_nmos" not in text
+    assert "5 cells" in result.stdout
+
+
+@pytest.mark.parametrize("case, message", [
+    ("ctrl_badcell.json", "sg13g2_nand7_1"),
+    ("ctrl_badpin.json", "no pin Z"),
+    ("ctrl_open.json", "pin B"),
+    ("ctrl_truncated.json", "not valid JSON"),
+    ("ctrl_missing.json", "cannot read"),
+])
+def test_bad_netlist_fails(tmp_path, case, message):
+    output = tmp_path / "out.sp"
+    result = run_writer(CASES / case, output)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()
+
+
+def test_unknown_port_in_order_fails(tmp_path):
+    result = run_writer(CASES / "ctrl_small.json", tmp_path / "out.sp", "--ports", "CLK EN DIN DOUT FLAG RST_N")
+    assert result.returncode != 0
+    assert "no port RST_N" in result.stderr
+
+
+def test_missing_kit_fails(tmp_path):
+    command = [sys.executable, "-m", "helda.ctrl_spice", "--kit", str(tmp_path / "nokit.spice"),
+               str(CASES / "ctrl_small.json"), str(tmp_path / "out.sp")]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "cannot read kit SPICE" in result.stderr
