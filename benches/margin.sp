@@ -32,37 +32,37 @@ RENB en 0 {mode > 0.5 ? 1 : 1e12}
 
 * wordline wire and the other fifteen columns' access gates
 XWR0 rwl0 0 cparasitic c=11f
-XWG0 0 rwl0 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG0 0 rwl0 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR1 rwl1 0 cparasitic c=11f
-XWG1 0 rwl1 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG1 0 rwl1 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR2 rwl2 0 cparasitic c=11f
-XWG2 0 rwl2 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG2 0 rwl2 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR3 rwl3 0 cparasitic c=11f
-XWG3 0 rwl3 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG3 0 rwl3 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR4 rwl4 0 cparasitic c=11f
-XWG4 0 rwl4 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG4 0 rwl4 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR5 rwl5 0 cparasitic c=11f
-XWG5 0 rwl5 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG5 0 rwl5 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR6 rwl6 0 cparasitic c=11f
-XWG6 0 rwl6 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG6 0 rwl6 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR7 rwl7 0 cparasitic c=11f
-XWG7 0 rwl7 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG7 0 rwl7 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR8 rwl8 0 cparasitic c=11f
-XWG8 0 rwl8 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG8 0 rwl8 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR9 rwl9 0 cparasitic c=11f
-XWG9 0 rwl9 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG9 0 rwl9 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR10 rwl10 0 cparasitic c=11f
-XWG10 0 rwl10 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG10 0 rwl10 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR11 rwl11 0 cparasitic c=11f
-XWG11 0 rwl11 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG11 0 rwl11 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR12 rwl12 0 cparasitic c=11f
-XWG12 0 rwl12 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG12 0 rwl12 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR13 rwl13 0 cparasitic c=11f
-XWG13 0 rwl13 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG13 0 rwl13 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR14 rwl14 0 cparasitic c=11f
-XWG14 0 rwl14 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG14 0 rwl14 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 XWR15 rwl15 0 cparasitic c=11f
-XWG15 0 rwl15 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u
+XWG15 0 rwl15 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 
 * column 0 and the reference column
 XS rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb iso sae ref 0 q0 rbl0 vdda vdd 0 helda_slice

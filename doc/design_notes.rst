@@ -60,3 +60,47 @@ With ``.ic`` on both Q and QB of all 256 cells, the first transient point of the
 dynamic gmin stepping and took about 200 s of CPU before any time step. With ``.ic`` on Q
 alone the latch sets QB, and the same point converged directly. Every deck now gives Q and the
 SR latches their initial conditions and leaves QB free.
+
+Access too slow at ss 0.9 V
+---------------------------
+
+The first timing block found each cycle with a pulse from GO and a delayed copy, set a latch
+with it, and passed the latch through a two-stage delay, and the sense enable drove sixteen
+latch tails (about 0.3 pF with their coupling capacitors) from a single inverter. In a
+macro-only transient at ss -20 C 0.9 V with GO from a source 0.38 ns after the clock, the
+output latches were set 4.9 ns after the edge, which leaves no room for the control's own
+clock-to-GO delay before CLK falls at 5 ns. The cycle is now found by comparing GO with its
+value held in a latch that is transparent while CLK is low, which takes two gates. RWLE is
+formed beside PCHB rather than after it, because the decoder's two gates already put the
+wordline after the release, the delay stage is gone, SAE has three buffers, and SAE starts
+from the replica trip rather than from ISO. The same transient then set the output latches
+3.9 ns after the edge.
+
+Sense amplifier inputs collapsing after isolation
+-------------------------------------------------
+
+Once ISO isolated the latch inputs, the falling common source of the input pair pulled the
+held gates down towards threshold, and the pair's gate-drain capacitance fed the drain swing
+back onto them, so the latch barely fired and its own mismatch counted 1.5 times as much as the
+input pair's. Two 2.4 fF MIM capacitors from SAE lift the held gates as the tail turns on, and
+two cross-coupled pmos devices that never turn on cancel the gate-drain feedback. MIM
+capacitors were tried as neutralisers first, but their own mismatch added about 2.5 mV of
+offset. The offset sigma is 4.8 mV at tt and 4.2 mV at ss -20 C, 0.9 V (``benches/sense.sp``,
+30 samples, ``signoff sim``).
+
+Sense amplifier slower than planned
+-----------------------------------
+
+A 20 mV input resolves 654 ps after SAE at ss -20 C 1.08 V against a target of 300 ps
+(``benches/sense.sp``). The latch devices sit barely above threshold near VDD/2 at -20 C, and the
+sizes that hold the offset add gate capacitance. A smaller latch nmos (2/0.3 um) gains about
+60 ps for about 0.3 mV more offset. The design keeps the offset and takes the time from the
+replica path instead.
+
+REF falling slower than half a bitline
+--------------------------------------
+
+With the sense amplifier's 15.7 fF input on every line and a 13.6 um MIM pad, REF fell at 0.447
+of a '0' bitline's rate between RWLE and ISO at tt 1.2 V (``signoff sim signoff/helda.toml
+access --corner tt``). The pad was cut to 12.0 um, which removes about 60 fF of the 530 fF on
+REF.

@@ -379,7 +379,7 @@ def margin_deck():
               "* wordline wire and the other fifteen columns' access gates"]
     for r in range(ROWS):
         lines.append(f"XWR{r} rwl{r} 0 cparasitic c=11f")
-        lines.append(f"XWG{r} 0 rwl{r} 0 0 sg13_lv_nmos w=12u l=0.13u ng=15 ad=3.6p as=3.6p pd=30u ps=30u")
+        lines.append(f"XWG{r} 0 rwl{r} 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u")
     lines += ["", "* column 0 and the reference column",
               f"XS {rwl} {wwl} pchb iso sae ref 0 q0 rbl0 vdda vdd 0 helda_slice",
               "CQ0 q0 0 5f", "",

@@ -30,11 +30,11 @@ XSIN RBLR VSS cparasitic c=1.5f
 
 * wordline load as a data row: wire, fourteen more cell access gates and the reference row's
 XWLW RWLR VSS cparasitic c=11f
-XWLG VSS RWLR VSS VSS sg13_lv_nmos w=17.6u l=0.13u ng=22 ad=3.2p as=3.4p pd=26u ps=28u
+XWLG VSS RWLR VSS VSS sg13_lv_nmos w=13.2u l=0.13u ng=22 ad=2.4p as=2.5p pd=24u ps=26u
 .ends helda_replica
 
 .subckt helda_replica_stack RWLR RBLR GATE VSS
 * the cell's read stack, sized as in helda_cell
-XRS stack GATE VSS VSS sg13_lv_nmos w=0.4u l=1.2u ad=0.12p as=0.12p pd=1.4u ps=1.4u
-XRA RBLR RWLR stack VSS sg13_lv_nmos w=0.8u l=0.13u ad=0.24p as=0.24p pd=2.2u ps=2.2u
+XRS stack GATE VSS VSS sg13_lv_nmos w=0.25u l=0.8u ad=0.075p as=0.075p pd=1.1u ps=1.1u
+XRA RBLR RWLR stack VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.18p as=0.18p pd=1.8u ps=1.8u
 .ends helda_replica_stack
