@@ -159,7 +159,7 @@ RREFS ref_src ref {mode > 0.5 ? 100 : 1e12}
 set wr_singlescale
 set wr_vecnames
 save v(rbl0) v(ref) v(iso) v(q0) v(vdd)
-tran 20p 28.0n 0 100p
+tran 20p 22.0n 0 100p
 wrdata wave.txt v(rbl0) v(ref) v(iso)
 
 * common mode of the search from REF at the two isolation instants
@@ -174,14 +174,14 @@ alterparam mode = 1
 alterparam vcm = $&vcmv
 
 * bisect on Q after the first read cycle
-set low = -0.06
-set high = 0.06
-repeat 10
+set low = -0.04
+set high = 0.04
+repeat 7
   let middle = ($low + $high) / 2
   set value = "$&middle"
   alterparam dv = $value
   reset
-  tran 20p 14.5n 0 100p
+  tran 20p 9.0n 0 100p
   let qend = v(q0)[length(v(q0)) - 1]
   if qend > $half
     set high = $value

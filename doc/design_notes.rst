@@ -104,3 +104,17 @@ With the sense amplifier's 15.7 fF input on every line and a 13.6 um MIM pad, RE
 of a '0' bitline's rate between RWLE and ISO at tt 1.2 V (``signoff sim signoff/helda.toml
 access --corner tt``). The pad was cut to 12.0 um, which removes about 60 fF of the 530 fF on
 REF.
+
+Standby leakage over its limit from gate current
+------------------------------------------------
+
+With a 0.4/1.2 um storage device in the read stack, 0.8/0.13 um pull-downs and 0.6/0.13 um
+access devices, the leakage bench read 2.64 uA from VDDA at ff 85 C 1.32 V with every cell at
+QB high (``signoff sim signoff/helda.toml leakage --corner ff``), over the 2 uA limit. Single
+point ``op`` runs of one cell and one reference row showed why: a thin-oxide gate at 1.32 V
+leaks about 4.8 nA/um2 at ff 85 C, so the storage gate alone drew 2.3 nA a cell and the
+reference rows, whose storage gates are tied high, 18 nA a row. The storage device became
+0.25/0.8 um (0.2 um2, sigma(I)/I 4.2 % at ss -20 C 0.9 V), the read access device 0.6/0.13 um,
+the pull-downs 0.6/0.13 um and the write access devices 0.45/0.13 um. The same bench then read
+1.72 uA, and the write trip stayed above its limit (mean less five sigma 142 mV and 127 mV,
+``wtrip`` at ss 0.9 V, 30 samples).

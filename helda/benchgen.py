@@ -350,7 +350,7 @@ def margin_deck():
     # Two read cycles of the slice under its own timing, then the offset of the same sense
     # amplifier by bisection with the wordlines held off and both lines driven from sources.
     edges = [3.0, 3.0 + PERIOD_NS]
-    end = edges[-1] + PERIOD_NS
+    end = edges[-1] + HIGH_NS + 1.5
     go_delay = 0.4
     rows = list(reversed(range(ROWS)))
     rwl = " ".join(f"rwl{r}" for r in rows)
@@ -396,7 +396,8 @@ def margin_deck():
     lines.append(".ic " + " ".join(f"v(xs.xcol.xc{r}.q)={'{vdd}' if r == 1 else '0'}" for r in range(ROWS)))
     sense = ["xs.xcol.xsa"] + [f"xsd{k}" for k in range(1, BITS)]
     lines += [f".ic v({path}.srq)=0 v({path}.srqb)={{vdd}}" for path in sense]
-    search = edges[0] + PERIOD_NS - 1.0
+    # the search reads Q once CLK has fallen, when the output latch holds what the sense amplifier gave it
+    search = edges[0] + HIGH_NS + 1.0
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               "save v(rbl0) v(ref) v(iso) v(q0) v(vdd)",
               f"tran 20p {end}n 0 100p",
@@ -412,9 +413,9 @@ def margin_deck():
               "alterparam mode = 1",
               "alterparam vcm = $&vcmv", "",
               "* bisect on Q after the first read cycle",
-              "set low = -0.06",
-              "set high = 0.06",
-              "repeat 10",
+              "set low = -0.04",
+              "set high = 0.04",
+              "repeat 7",
               "  let middle = ($low + $high) / 2",
               "  set value = \"$&middle\"",
               "  alterparam dv = $value",
