@@ -195,9 +195,17 @@ XB clk rst_n ren_b raddr3_b raddr2_b raddr1_b raddr0_b wen_b waddr3_b waddr2_b w
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdda) i(vdd) i(vdda_b) i(vdd_b)
+save i(vdda) i(vdd) i(vdda_b) i(vdd_b) v(vdd) v(xa.xmac.xs0.xcol.xc0.q) v(xa.xmac.xcol15.xc0.q) v(xa.xmac.xs0.xcol.xc15.q) v(xa.xmac.xcol15.xc15.q) v(xb.xmac.xs0.xcol.xc0.q) v(xb.xmac.xcol15.xc0.q) v(xb.xmac.xs0.xcol.xc15.q) v(xb.xmac.xcol15.xc15.q)
 run
 rusage all
 wrdata wave.txt i(vdda) i(vdd) i(vdda_b) i(vdd_b)
+
+* A failed operating point drops the initial conditions, so check the corner cells.
+let sum_a = (v(xa.xmac.xs0.xcol.xc0.q)[0] + v(xa.xmac.xcol15.xc0.q)[0] + v(xa.xmac.xs0.xcol.xc15.q)[0] + v(xa.xmac.xcol15.xc15.q)[0]) / v(vdd)[0]
+let sum_b = (v(xb.xmac.xs0.xcol.xc0.q)[0] + v(xb.xmac.xcol15.xc0.q)[0] + v(xb.xmac.xs0.xcol.xc15.q)[0] + v(xb.xmac.xcol15.xc15.q)[0]) / v(vdd)[0]
+if sum_a > 0.4 or sum_b < 3.6
+  echo "error: the cells did not start from their initial conditions"
+  quit 1
+end
 .endc
 .end

@@ -27,8 +27,8 @@ VRA1 ra1 0 0
 XTIM go clk re we rblr pchb rwle rwlr wwle iso sae vdd 0 helda_timing
 XREP rwlr pchb rblr vdd 0 helda_replica
 XDEC ra3 ra2 ra1 ra0 en rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vdd 0 helda_rowdec
-RENA rwle en {mode > 0.5 ? 1e12 : 1}
-RENB en 0 {mode > 0.5 ? 1 : 1e12}
+RENA rwle en {mode > 0.5 ? 1e9 : 1}
+RENB en 0 {mode > 0.5 ? 1 : 1e9}
 
 * wordline wire and the other fifteen columns' access gates
 XWR0 rwl0 0 cparasitic c=11f
@@ -132,9 +132,9 @@ CQD15 dq15 0 5f
 
 * line sources for the offset search
 VBLS bl_src 0 {vcm + dv}
-RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e12}
+RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e9}
 VREFS ref_src 0 {vcm}
-RREFS ref_src ref {mode > 0.5 ? 100 : 1e12}
+RREFS ref_src ref {mode > 0.5 ? 100 : 1e9}
 
 * row 1 stores 1, every other row 0, so fifteen unselected cells leak on a '1' read
 .ic v(xs.xcol.xc0.q)=0 v(xs.xcol.xc1.q)={vdd} v(xs.xcol.xc2.q)=0 v(xs.xcol.xc3.q)=0 v(xs.xcol.xc4.q)=0 v(xs.xcol.xc5.q)=0 v(xs.xcol.xc6.q)=0 v(xs.xcol.xc7.q)=0 v(xs.xcol.xc8.q)=0 v(xs.xcol.xc9.q)=0 v(xs.xcol.xc10.q)=0 v(xs.xcol.xc11.q)=0 v(xs.xcol.xc12.q)=0 v(xs.xcol.xc13.q)=0 v(xs.xcol.xc14.q)=0 v(xs.xcol.xc15.q)=0
@@ -158,9 +158,17 @@ RREFS ref_src ref {mode > 0.5 ? 100 : 1e12}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rbl0) v(ref) v(iso) v(q0) v(vdd)
+save v(rbl0) v(ref) v(iso) v(q0) v(vdd) v(xs.xcol.xc0.q) v(xs.xcol.xc1.q)
 tran 20p 22.0n 0 100p
 wrdata wave.txt v(rbl0) v(ref) v(iso)
+
+* A failed operating point drops the initial conditions, so check the two read cells.
+let start0 = v(xs.xcol.xc0.q)[0] / v(vdd)[0]
+let start1 = v(xs.xcol.xc1.q)[0] / v(vdd)[0]
+if start0 > 0.1 or start1 < 0.9
+  echo "error: the read cells did not start from their initial conditions"
+  quit 1
+end
 
 * common mode of the search from REF at the two isolation instants
 let halfv = v(vdd)[0] / 2

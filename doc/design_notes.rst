@@ -118,3 +118,14 @@ reference rows, whose storage gates are tied high, 18 nA a row. The storage devi
 the pull-downs 0.6/0.13 um and the write access devices 0.45/0.13 um. The same bench then read
 1.72 uA, and the write trip stayed above its limit (mean less five sigma 142 mV and 127 mV,
 ``wtrip`` at ss 0.9 V, 30 samples).
+
+Differential at isolation above its design band
+-----------------------------------------------
+
+The plan keeps the mean differential at ISO between 100 and 180 mV at 0.9 V. The first cut
+develops about 250 to 320 mV at ss -20 C 0.9 V (``margin`` without mismatch) and about 350 mV at
+tt 1.2 V, because the replica trip inverter crosses near half the supply on a slowly falling
+RBLR and two buffer stages follow it before ISO. The larger differential costs bitline swing
+and access time but no margin, and REF still falls at 0.47 to 0.49 of a '0' bitline's rate
+between RWLE and ISO. Tightening it to the band (a sharper trip on RBLR, or a replica with
+more conducting stacks) is left for the corner closure, with the crossed corners.

@@ -205,6 +205,7 @@ def function_deck(name, title, cycles, end, pattern, reset_pulses=()):
         "gap_cycles": [c.edge for c in cycles if c.read is not None],
         "write_edges_ns": [c.edge for c in cycles if c.write is not None],
         "hold_ns": hold_times(cycles, end),
+        "start_words": [pattern(row) for row in range(ROWS)],
     }
     return lines, schedule
 
@@ -332,9 +333,18 @@ def leakage_deck():
     lines += [top_instance("B", "_b", "vdda_b vdd_b vddl")]
     lines += initial_conditions("xa", lambda row: 0x0000)
     lines += initial_conditions("xb", lambda row: 0xFFFF)
+    probes = [(top, row, column) for top in ("xa", "xb") for row in (0, 15) for column in (0, 15)]
+    cells = [f"v({cell_path(top, row, column)}.q)" for top, row, column in probes]
     lines += ["", f".tran {GRID_NS}n {end}n 0 {GRID_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save i(vdda) i(vdd) i(vdda_b) i(vdd_b)", "run", "rusage all",
-              "wrdata wave.txt i(vdda) i(vdd) i(vdda_b) i(vdd_b)", ".endc", ".end"]
+              "save i(vdda) i(vdd) i(vdda_b) i(vdd_b) v(vdd) " + " ".join(cells), "run", "rusage all",
+              "wrdata wave.txt i(vdda) i(vdd) i(vdda_b) i(vdd_b)", "",
+              "* A failed operating point drops the initial conditions, so check the corner cells.",
+              f"let sum_a = ({' + '.join(c + '[0]' for c in cells[:4])}) / v(vdd)[0]",
+              f"let sum_b = ({' + '.join(c + '[0]' for c in cells[4:])}) / v(vdd)[0]",
+              "if sum_a > 0.4 or sum_b < 3.6",
+              "  echo \"error: the cells did not start from their initial conditions\"",
+              "  quit 1",
+              "end", ".endc", ".end"]
     schedule = {
         "bench": "leakage",
         "end_ns": end,
@@ -374,8 +384,8 @@ def margin_deck():
               "XTIM go clk re we rblr pchb rwle rwlr wwle iso sae vdd 0 helda_timing",
               "XREP rwlr pchb rblr vdd 0 helda_replica",
               f"XDEC ra3 ra2 ra1 ra0 en {rwl} vdd 0 helda_rowdec",
-              "RENA rwle en {mode > 0.5 ? 1e12 : 1}",
-              "RENB en 0 {mode > 0.5 ? 1 : 1e12}", "",
+              "RENA rwle en {mode > 0.5 ? 1e9 : 1}",
+              "RENB en 0 {mode > 0.5 ? 1 : 1e9}", "",
               "* wordline wire and the other fifteen columns' access gates"]
     for r in range(ROWS):
         lines.append(f"XWR{r} rwl{r} 0 cparasitic c=11f")
@@ -390,8 +400,8 @@ def margin_deck():
                   f"XLD{k} dbl{k} 0 cparasitic c=16f",
                   f"CQD{k} dq{k} 0 5f"]
     lines += ["", "* line sources for the offset search",
-              "VBLS bl_src 0 {vcm + dv}", "RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e12}",
-              "VREFS ref_src 0 {vcm}", "RREFS ref_src ref {mode > 0.5 ? 100 : 1e12}", "",
+              "VBLS bl_src 0 {vcm + dv}", "RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e9}",
+              "VREFS ref_src 0 {vcm}", "RREFS ref_src ref {mode > 0.5 ? 100 : 1e9}", "",
               "* row 1 stores 1, every other row 0, so fifteen unselected cells leak on a '1' read"]
     lines.append(".ic " + " ".join(f"v(xs.xcol.xc{r}.q)={'{vdd}' if r == 1 else '0'}" for r in range(ROWS)))
     sense = ["xs.xcol.xsa"] + [f"xsd{k}" for k in range(1, BITS)]
@@ -399,9 +409,16 @@ def margin_deck():
     # the search reads Q once CLK has fallen, when the output latch holds what the sense amplifier gave it
     search = edges[0] + HIGH_NS + 1.0
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(rbl0) v(ref) v(iso) v(q0) v(vdd)",
+              "save v(rbl0) v(ref) v(iso) v(q0) v(vdd) v(xs.xcol.xc0.q) v(xs.xcol.xc1.q)",
               f"tran 20p {end}n 0 100p",
               "wrdata wave.txt v(rbl0) v(ref) v(iso)", "",
+              "* A failed operating point drops the initial conditions, so check the two read cells.",
+              "let start0 = v(xs.xcol.xc0.q)[0] / v(vdd)[0]",
+              "let start1 = v(xs.xcol.xc1.q)[0] / v(vdd)[0]",
+              "if start0 > 0.1 or start1 < 0.9",
+              "  echo \"error: the read cells did not start from their initial conditions\"",
+              "  quit 1",
+              "end", "",
               "* common mode of the search from REF at the two isolation instants",
               "let halfv = v(vdd)[0] / 2",
               "set half = \"$&halfv\"",

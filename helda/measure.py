@@ -14,6 +14,7 @@
 # | write_edges_ns | access (pattern)        | write edges of the address to WWLE check             |
 # | slope_read_ns  | access (pattern)        | edge of a '0' read on the column of net rbl          |
 # | hold_ns        | access pattern (others) | times of the hold check on cells.txt                 |
+# | start_words    | access pattern          | stored word of each row at the first hold time       |
 # | window_ns      | power leakage           | [t0, t1] of the average                              |
 # | patterns       | leakage                 | list of {label, ivdda, ivdd}, label in [a-z0-9_]     |
 # | read0_ns       | margin                  | edge of a read whose stack conducts                  |
@@ -59,6 +60,7 @@ MIN_ROWS = 2
 MIN_SLOPE_FALL_V = 0.01
 
 LABEL = re.compile(r"[a-z0-9_]+")
+CELL_NAME = re.compile(r"hold_r(\d+)c(\d+)")
 VOS_LINE = re.compile(r"^\s*vos\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -474,6 +476,28 @@ def check_cells(cells, schedule, vdd, report):
     report.figure("weak_cells", len(weak))
     if weak:
         report.fail(f"{len(weak)} of {len(names)} cells hold less than VDD/2 between Q and QB")
+    if "start_words" in schedule:
+        check_start(cells, schedule, hold[0], report)
+
+
+# A failed operating point drops the initial conditions without an error, so the cells
+# must start from the schedule's words (hold_r<row>c<column>, row index into start_words).
+def check_start(cells, schedule, time, report):
+    words = check_kind(schedule["start_words"], "start_words", "numbers")
+    wrong = []
+    for name in cells.names[1:]:
+        match = CELL_NAME.fullmatch(name)
+        if not match:
+            raise MeasureError(f"{cells.path.name}: column {name} is not hold_r<row>c<column>")
+        row, column = int(match.group(1)), int(match.group(2))
+        if row >= len(words):
+            raise MeasureError(f"start_words has no row {row}")
+        expected = (int(words[row]) >> column) & 1
+        if (cells.at(name, time * NS) > 0) != bool(expected):
+            wrong.append(name)
+    report.figure("start_errors", len(wrong))
+    if wrong:
+        report.fail(f"{len(wrong)} cells did not start from their initial conditions, first {wrong[0]}")
 
 
 # Benches

@@ -35,9 +35,9 @@ def main(argv=None):
         print(f"plots: {error}", file=sys.stderr)
         return 1
 
-    # pick the '0' read on column 0 and the read after it
+    # pick the read of a stored 0 on column 0
     start = schedule["slope_read_ns"] - 0.5
-    stop = start + 2 * schedule["period_ns"]
+    stop = start + schedule["high_ns"] + 2.0
     time = waves.time * 1e9
     window = (time >= start) & (time <= stop)
     print(f"plots: drawing {run} from {start:.1f} to {stop:.1f} ns")
@@ -54,7 +54,7 @@ def main(argv=None):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (ns)")
     axes[1].legend(loc="lower right", fontsize=7)
-    figure.suptitle(f"Read of a stored 0 and the next read, {run.name} (schematic)", fontsize=9)
+    figure.suptitle(f"Read of a stored 0, {run.name} (schematic)", fontsize=9)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)

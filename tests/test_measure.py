@@ -316,6 +316,47 @@ def test_cell_hold(tmp_path, monkeypatch, capsys, index, level, weak):
     assert (result.code != 0) == bool(weak)
 
 
+def start_case(flip=None, words=(0b01, 0b10)):
+    case = access_case()
+    case.schedule["start_words"] = list(words)
+    case.cells = {}
+    for row, word in enumerate((0b01, 0b10)):
+        for column in range(2):
+            sign = 1 if (word >> column) & 1 else -1
+            if flip == (row, column):
+                sign = -sign
+            held = sign * 0.95 * VDD
+            case.cells[f"hold_r{row}c{column}"] = [(0.0, held), (31.0, held)]
+    return case
+
+
+def test_start_pattern_met(tmp_path, monkeypatch, capsys):
+    result = run_inline(start_case(), tmp_path, monkeypatch, capsys)
+    assert result.code == 0, result.errors
+    assert result.figures["start_errors"] == 0
+
+
+@pytest.mark.parametrize("flip", [(0, 0), (1, 1), (0, 1)])
+def test_start_pattern_one_wrong_cell(tmp_path, monkeypatch, capsys, flip):
+    result = run_inline(start_case(flip=flip), tmp_path, monkeypatch, capsys)
+    assert result.figures["start_errors"] == 1
+    assert result.code != 0
+
+
+def test_start_pattern_rows_swapped(tmp_path, monkeypatch, capsys):
+    result = run_inline(start_case(words=(0b10, 0b01)), tmp_path, monkeypatch, capsys)
+    assert result.figures["start_errors"] == 4
+    assert result.code != 0
+
+
+def test_start_pattern_needs_cell_names(tmp_path, monkeypatch, capsys):
+    case = access_case()
+    case.schedule["start_words"] = [0, 0]
+    result = run_inline(case, tmp_path, monkeypatch, capsys)
+    assert result.code != 0
+    assert "hold_r" in result.errors
+
+
 def test_cells_missing_fails_before_figures(tmp_path, monkeypatch, capsys):
     case = access_case()
     case.cells = None

@@ -89,3 +89,12 @@ RDATA is not held across cycles without a read.
 ## Simulation cost
 
 SIM_COST
+
+## Status
+
+This is the first cut: every block is in transistors and the whole register file with its
+control writes and reads back both data values and a write-through at every corner. Corners
+with mismatch beyond the locked rows, the crossed corners, the drawn and extracted slice, the
+model, the control's own bench and flow, the planted faults and the datasheet come next, and
+each stands in `signoff/pending` until it is built. The mean differential at ISO is above the
+plan's 100 to 180 mV band (see `doc/design_notes.rst`).
