@@ -129,3 +129,18 @@ RBLR and two buffer stages follow it before ISO. The larger differential costs b
 and access time but no margin, and REF still falls at 0.47 to 0.49 of a '0' bitline's rate
 between RWLE and ISO. Tightening it to the band (a sharper trip on RBLR, or a replica with
 more conducting stacks) is left for the corner closure, with the crossed corners.
+
+Operating point lost in the margin bench
+----------------------------------------
+
+In the first sign-off run, 7 of the 30 margin samples at ss -20 C 0.9 V failed their operating
+point (gmin and source stepping both failed), and ngspice went on from a transient operating
+point that ignores ``.ic``. In sample 13 the row-0 cell therefore started storing 1, its read
+gave a differential of -240 mV, and the run still printed a margin. The cause was the bench's
+own switches: 1e12 ohm resistors that disconnect the line sources and the decoder enable in the
+read pass sit near gmin and leave the matrix ill-conditioned. They are now 1e9 ohm, which
+leaves 0.5 nA on a line that a cell discharges with 11 uA, and sample 13 converges directly.
+The margin deck now stops with an error when either read cell does not start from its initial
+condition, the leakage deck checks four cells in each copy the same way, and
+``helda.measure`` compares every cell of the access and pattern decks with the start pattern
+(``start_errors``).

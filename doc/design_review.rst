@@ -24,17 +24,17 @@ Findings
        wordline is still on and a stored 1 reads as 0. The write port has the same window.
      - fatal
      - A toggle flop ``GO`` in the control, clocked with the address flops, starts the macro's
-       timing on each edge. A two-stage delay after the edge detector and two gate pairs put
-       RWLE and WWLE after the predecoded address.
+       timing on each edge. The comparison of GO with its value from the low phase, the enable
+       gates and the decoder's own gates put each wordline after the predecoded address.
      - ``access`` and ``pattern``: ``addr_gap_ps`` from the last RA or WA crossing to RWLE or
        WWLE, which fails the run below 150 ps.
    * - R2
      - A write bitline swinging beside a floating RBL couples about 135 mV into it at 0.9 V, so a
        stored 1 reads as 0 against REF.
      - fatal
-     - PCHB releases the read lines only after the write drivers have settled, and RWLE follows
-       one gate pair later. Each column holds 2.7 fF between WBL and RBL as a coupling
-       capacitor between the nets.
+     - PCHB releases the read lines after the write drivers have settled, and the wordline
+       follows two decoder gates later. Each column holds 2.7 fF between WBL and RBL as a
+       coupling capacitor between the nets.
      - ``pattern`` with concurrent writes of inverted data, ``margin`` on the schematic with the
        coupling capacitor. The extracted slice is not drawn yet.
    * - R3
@@ -70,8 +70,9 @@ Findings
      - Every deck gives each cell's Q node and each SR latch an ``.ic`` of a known pattern, without
        ``uic``.
      - ``helda.measure`` fails any access or pattern run in which a cell holds less than VDD/2
-       between Q and QB (``weak_cells``). The planted copy of a deck without initial
-       conditions is not built yet.
+       between Q and QB (``weak_cells``) or does not start from the pattern (``start_errors``),
+       and the margin and leakage decks stop when their probed cells start wrong. The planted
+       copy of a deck without initial conditions is not built yet.
    * - R7
      - The whole macro with its control costs about 45 s of CPU a simulated cycle, so a
        37-cycle pattern run exceeds a 30-minute limit.
@@ -122,8 +123,9 @@ Findings
      - Asserting reset with the clock stopped low makes a GO edge that would release precharge
        with no clock edge to restore it.
      - serious
-     - The cycle latch in ``helda_timing`` is cleared while CLK is low, and PCHB, WWLE, RWLE
-       and SAE are gated by it, so a GO edge in the low phase does nothing.
+     - ``helda_timing`` compares GO with its value held from the low phase only while CLK is
+       high, and PCHB, WWLE, RWLE and SAE all follow that comparison, so a GO edge in the low
+       phase does nothing.
      - ``access`` stops the clock low, asserts reset for 5 ns, waits, and reads at once.
    * - S5
      - The pin table allows a 5 ns high phase, which no bench applied.

@@ -32,10 +32,30 @@ synthesised to the kit's standard cells and simulated as transistors with the ma
 
 Every figure below comes from the schematic (hand-written SPICE with estimated wire loads and
 junction areas), simulated by ngspice with the kit's PSP models through `signoff`. None comes
-from an extracted layout, because the slice is not drawn yet. The run that made each figure is
-named in the last column.
+from an extracted layout, because the slice is not drawn yet. The run that made the figures is
+named below the table.
 
-RESULTS_TABLE
+| Row | Limit | Value | Worst corner | Source |
+|---|---|---|---|---|
+| function_typical: bit errors, write and read back both values and a write-through | 0 | 0 | tt 1.2 V | schematic |
+| function_corners: the same at each corner's supply | 0 | 0 at all five | every corner | schematic |
+| read_access: clock to valid RDATA at 1.08 V | at most 4 ns | 3.08 ns | ss -20 C | schematic |
+| pattern: checkerboard, inverse, read-modify-write at 80 MHz, 0.9 V | 0 bits | 0 at all five | every corner | schematic |
+| read_margin_mv: mean less 5 sigma of the margin, 30 samples each | at least 20 mV | 127 mV (margin0 at ss: 293 mV, sigma 29.5 mV) | ss -20 C 0.9 V | schematic |
+| margin1 at ss, margin0 and margin1 at ff (means, sigmas) | | 248 (6.8), 197 (14.0), 193 (7.1) mV | | schematic |
+| write_trip_mv: mean less 5 sigma, each side, 30 samples | at least 100 mV | 127 mV (QB side: 192 mV, sigma 13.1 mV) | ss -20 C 0.9 V | schematic |
+| power: array and periphery, a read and a write each cycle at 80 MHz | at most 0.7 mW | 0.324 mW | tt 1.2 V 27 C | schematic |
+| standby_leakage: VDDA, clock stopped, worse of two patterns | at most 2 uA | 1.72 uA (VDD 1.80 uA beside it) | ff 1.32 V 85 C | schematic |
+| model_agreement, model_vmin (stretch) | within 15 %, 0.85 V | not built | | |
+| address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 234 ps (at 0.9 V: 504 ps) | ff | schematic |
+| reference_slope (project row): REF fall over a '0' bitline's | 0.45 to 0.55 | 0.465 to 0.474 | ff | schematic |
+| sense_offset_sigma (project row), 30 samples at 0.9 V | at most 6 mV | 4.79 mV (ss: 4.18 mV) | tt | schematic |
+
+All figures come from one `signoff run signoff/helda.toml`, run by `.ci/run` on a clean clone of
+commit 7f24231 (whose circuits and benches are those of this version), which ended in
+`SIGNOFF OPEN` because the rows of the parts not built yet stand in `signoff/pending`. The differential at ISO behind the margins is above the
+plan's design band (see `doc/design_notes.rst`), and `doc/read_cycle.png` shows a read of a
+stored 0 at tt from an access run (schematic).
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 `signoff/pending` with their reasons. CI prints that list.
@@ -88,7 +108,18 @@ RDATA is not held across cycles without a read.
 
 ## Simulation cost
 
-SIM_COST
+The whole macro with its control holds about 4,600 transistors (1,490 in the control). Figures
+from the same sign-off run on 8 cores, with up to eight ngspice runs sharing the machine, so the
+CPU times vary with the load while the iteration counts do not:
+
+| Run | CPU time | Newton iterations | Per clocked cycle |
+|---|---|---|---|
+| access, tt at 1.08 V, 128.5 ns with 8 clocked cycles and a stopped clock | 139 s operating point, 497 s transient | 5,833 transient | about 60 s and 730 iterations |
+| pattern, tt at 0.9 V, 456 ns with 36 cycles | 142 s operating point, 1,954 s transient | 26,382 transient | about 54 s and 733 iterations |
+
+The whole CI run (`.ci/run`, with `make check` and the full `signoff run`) took 70 minutes of
+wall time and 447 CPU-minutes on 8 cores. The plan budgets 60 minutes, so the CI time is over
+its budget and under the 120-minute limit.
 
 ## Status
 
