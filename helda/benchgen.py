@@ -79,8 +79,9 @@ def clock_source(edges, end):
     return [f"VCLK clk_src 0 pwl({' '.join(points)})", f"RCLK clk_src clk {SOURCE_OHMS}"]
 
 
-def port_nodes(prefix):
-    return " ".join(f"{prefix}{bit}" for bit in reversed(range(BITS)))
+def input_nodes():
+    return ["ren", "wen"] + [f"raddr{b}" for b in range(4)] + [f"waddr{b}" for b in range(4)] + \
+        [f"wdata{b}" for b in range(BITS)]
 
 
 def top_instance(name, suffix, supplies):
@@ -152,9 +153,7 @@ def function_deck(name, title, cycles, end, pattern, reset_pulses=()):
     lines += ["", "* clock, reset and inputs through the source resistance"]
     lines += clock_source([c.edge for c in cycles], end)
     lines += reset_source(1.0, reset_pulses)
-    inputs = ["ren", "wen"] + [f"raddr{b}" for b in range(4)] + [f"waddr{b}" for b in range(4)]
-    inputs += [f"wdata{b}" for b in range(BITS)]
-    for node in inputs:
+    for node in input_nodes():
         lines += stimulus.source(node, node)
     lines += ["", "* register file with its control", top_instance("TOP", "", "vdda vdd vddl")]
     lines += ["", "* output load"]
@@ -291,9 +290,7 @@ def power_deck():
     lines += ["", "* clock, reset and inputs through the source resistance"]
     lines += clock_source([c.edge for c in cycles], end)
     lines += reset_source(1.0)
-    inputs = ["ren", "wen"] + [f"raddr{b}" for b in range(4)] + [f"waddr{b}" for b in range(4)]
-    inputs += [f"wdata{b}" for b in range(BITS)]
-    for node in inputs:
+    for node in input_nodes():
         lines += stimulus.source(node, node)
     lines += ["", "* register file with its control", top_instance("TOP", "", "vdda vdd vddl")]
     lines += ["", "* output load"] + [f"CRD{bit} rdata{bit} 0 20f" for bit in range(BITS)]
@@ -324,9 +321,7 @@ def leakage_deck():
     lines += clock_source([c.edge for c in cycles], end)
     lines += reset_source(1.0)
     for suffix in ("_a", "_b"):
-        inputs = ["ren", "wen"] + [f"raddr{b}" for b in range(4)] + [f"waddr{b}" for b in range(4)]
-        inputs += [f"wdata{b}" for b in range(BITS)]
-        for node in inputs:
+        for node in input_nodes():
             lines += stimulus.source(node + suffix, node + suffix)
     lines += ["", "* copy a stores QB high everywhere, copy b QB low"]
     lines += [top_instance("A", "_a", "vdda vdd vddl")]
