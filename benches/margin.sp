@@ -184,6 +184,8 @@ alterparam vcm = $&vcmv
 * bisect on Q after the first read cycle
 set low = -0.04
 set high = 0.04
+set ones = 0
+set zeros = 0
 repeat 7
   let middle = ($low + $high) / 2
   set value = "$&middle"
@@ -193,9 +195,16 @@ repeat 7
   let qend = v(q0)[length(v(q0)) - 1]
   if qend > $half
     set high = $value
+    set ones = 1
   else
     set low = $value
+    set zeros = 1
   end
+end
+* A latch that never flipped within the search range has no offset to report.
+if $ones = 0 or $zeros = 0
+  echo "error: Q did not take both values within dv = +-40 mV"
+  quit 1
 end
 let vos = ($low + $high) / 2
 print vos > offset.txt
