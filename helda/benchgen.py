@@ -18,7 +18,7 @@ GRID_NS = 0.25
 BITS = 16
 ROWS = 16
 
-PARENTS = ["helda_refcolumn", "helda_column", "helda_slice", "helda_macro", "helda_top"]
+PARENTS = ["helda_refcolumn", "helda_column", "helda_column_wires", "helda_slice", "helda_macro", "helda_top"]
 
 
 def cell_path(top, row, column):

@@ -1,5 +1,5 @@
 * helda_column
-.subckt helda_column RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 PCHB ISO SAE REF D Q RBL VDDA VDD VSS
+.subckt helda_column RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 WWL15 WWL14 WWL13 WWL12 WWL11 WWL10 WWL9 WWL8 WWL7 WWL6 WWL5 WWL4 WWL3 WWL2 WWL1 WWL0 PCHB ISO SAE REF D Q RBL WBL WBLB VDDA VDD VSS
 * cells
 XC0 WWL0 RWL0 WBL WBLB RBL VDDA VSS helda_cell
 XC1 WWL1 RWL1 WBL WBLB RBL VDDA VSS helda_cell
@@ -23,11 +23,4 @@ XPC PCHB RBL VDDA helda_precharge
 XWD D WBL WBLB VDDA VSS helda_wdriver
 XSA ISO SAE RBL REF Q VDD VSS helda_sense
 
-* line loads
-* about 38 um of Metal2 for each bitline over sixteen rows
-XWRB RBL VSS cparasitic c=8f
-XWWB WBL VSS cparasitic c=6f
-XWWBB WBLB VSS cparasitic c=6f
-* The write bitline beside RBL couples to it directly, not to ground.
-XCPL RBL WBL cparasitic c=2.7f
 .ends helda_column

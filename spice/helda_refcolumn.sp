@@ -21,9 +21,6 @@ XR15 RWL15 REF VDDA VSS helda_refstack
 * precharge, sixteen fingers of the data bitline's device
 XPC REF PCHB VDDA VDDA sg13_lv_pmos w=8u l=0.13u ng=16 ad=1.28p as=1.44p pd=18.4u ps=20.8u
 
-* line loads
-* about 100 um of Metal2 down the reference column and along the sense amplifier row
-XWIRE REF VSS cparasitic c=20f
 * MIM padding brings C_REF to sixteen data bitlines, so every edge moves REF and RBL alike
 XPAD REF VSS cap_cmim w=12.0u l=12.0u
 .ends helda_refcolumn
