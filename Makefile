@@ -3,11 +3,21 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SETUP_STAMP := build/setup.stamp
 
-.PHONY: all benches check test signoff clean
+.PHONY: all setup benches check test signoff clean
 
-all: ctrl benches
+all: setup ctrl benches
+	@echo "make: access bench at tt, two whole-macro runs of about 5 CPU-minutes each"
 	$(SIGNOFF) sim signoff/helda.toml access --corner tt
+
+# install the Python packages once, again when the list changes
+setup: $(SETUP_STAMP)
+
+$(SETUP_STAMP): requirements.txt
+	@echo "setup: installing the packages of requirements.txt"
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
 
 include mk/ctrl.mk
 include mk/tables.mk
@@ -15,13 +25,13 @@ include mk/tables.mk
 benches:
 	$(PYTHON) -m helda.benchgen benches
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: ctrl benches
+signoff: setup ctrl benches
 	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config; done
 
-check: ctrl benches test signoff
+check: setup ctrl benches test signoff
 
 clean:
 	rm -rf build

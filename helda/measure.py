@@ -1,38 +1,4 @@
 # HELDA bench measurements
-#
-# Schedule keys (JSON beside each deck, times in ns)
-#
-# | key            | benches                 | content                                              |
-# |----------------|-------------------------|------------------------------------------------------|
-# | bench          | all                     | bench name, equal to the BENCH argument              |
-# | end_ns         | all                     | time that wave.txt must reach                        |
-# | nets           | all                     | role to column name, roles below                     |
-# | period_ns      | access pattern margin   | clock period                                         |
-# | high_ns        | access pattern margin   | high phase, RWLE WWLE and ISO must rise within it    |
-# | reads          | access pattern          | list of {edge_ns, expect, label (optional)}          |
-# | gap_cycles     | access (pattern)        | read edges of the address to RWLE check              |
-# | write_edges_ns | access (pattern)        | write edges of the address to WWLE check             |
-# | slope_read_ns  | access (pattern)        | edge of a '0' read on the column of net rbl          |
-# | hold_ns        | access pattern (others) | times of the hold check on cells.txt                 |
-# | start_words    | access pattern          | stored word of each row at the first hold time       |
-# | window_ns      | power leakage           | [t0, t1] of the average                              |
-# | patterns       | leakage                 | list of {label, ivdda, ivdd}, label in [a-z0-9_]     |
-# | read0_ns       | margin                  | edge of a read whose stack conducts                  |
-# | read1_ns       | margin                  | edge of a read whose stack is off                    |
-# | phase_q_ns     | wtrip                   | [t0, t1], WBL ramps down, Q starts high              |
-# | phase_qb_ns    | wtrip                   | [t0, t1], WBLB ramps down, QB starts high            |
-#
-# Keys in parentheses are optional there, and their check runs when they are given.
-#
-# | bench          | net roles                                                             |
-# |----------------|-----------------------------------------------------------------------|
-# | access pattern | clk, rdata (MSB first), ra, wa (lists), rwle, wwle, rbl, ref, iso     |
-# | power          | ivdda, ivdd                                                           |
-# | margin         | rbl, ref, iso                                                         |
-# | wtrip          | wbl, wblb, q, qb                                                      |
-#
-# Files in SIGNOFF_DIR: wave.txt, cells.txt (whenever hold_ns is given, it must reach
-# the last hold time), offset.txt (margin).
 
 import json
 import math

@@ -1,0 +1,128 @@
+Benches
+=======
+
+Every bench is a plain ngspice deck under ``benches/`` that ``signoff`` runs at each corner and
+sample of its rows. The whole-macro decks and the margin deck are written by
+``helda/benchgen.py`` (``make benches``), and ``wtrip.sp``, ``sense.sp`` and ``slice.sp`` are
+written by hand. After each run of a deck with a ``post`` script, ``helda/measure.py`` reads the
+waveforms that the deck wrote with ``wrdata`` and prints the figures as ``name = value``.
+
+Decks
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - Bench
+     - Circuit
+     - Figures
+   * - access
+     - control and macro, eight clocked cycles around a stopped clock and a reset
+     - ``t_access_ns``, ``bit_errors``, ``addr_gap_ps``, ``ref_slope_ratio``, ``start_errors``
+   * - pattern
+     - control and macro, checkerboard, its inverse and a read-modify-write at 80 MHz
+     - ``bit_errors``, ``addr_gap_ps``, ``start_errors``
+   * - power
+     - control and macro, a read and a write every cycle with toggling data
+     - ``p_mw`` from VDDA and VDD
+   * - leakage
+     - two copies of the control and macro with the clock stopped low, one storing QB high in
+       every cell and one QB low
+     - ``i_ua`` from VDDA (the larger copy), ``i_vdd_ua`` beside it
+   * - margin
+     - timing, replica, read decoder, the slice and fifteen dummy bitlines, each with its own
+       sense amplifier on REF
+     - ``margin0_mv``, ``margin1_mv``, ``diff0_mv``, ``diff1_mv``, ``vos_mv``
+   * - wtrip
+     - one cell, bitlines ramped through a source resistance
+     - ``trip_q_mv``, ``trip_qb_mv``
+   * - sense
+     - one sense amplifier, inputs from sources through 1 kohm
+     - ``vos_mv``, ``t_resolve_ps``
+
+Schedules
+---------
+
+Each generated deck has a JSON schedule beside it, which tells ``helda/measure.py`` what to
+measure. Times are in ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 56
+
+   * - Key
+     - Benches
+     - Content
+   * - ``bench``
+     - all
+     - bench name, equal to the measurement's bench argument
+   * - ``end_ns``
+     - all
+     - time that ``wave.txt`` must reach
+   * - ``nets``
+     - all
+     - role to column name, roles below
+   * - ``period_ns``
+     - access, pattern, margin
+     - clock period
+   * - ``high_ns``
+     - access, pattern, margin
+     - high phase, in which RWLE, WWLE and ISO must rise
+   * - ``reads``
+     - access, pattern
+     - list of ``{edge_ns, expect, label}``, the label optional
+   * - ``gap_cycles``
+     - access (pattern)
+     - read edges of the address to RWLE check
+   * - ``write_edges_ns``
+     - access (pattern)
+     - write edges of the address to WWLE check
+   * - ``slope_read_ns``
+     - access (pattern)
+     - edge of a '0' read on the column of net ``rbl``
+   * - ``hold_ns``
+     - access, pattern (others)
+     - times of the hold check on ``cells.txt``
+   * - ``start_words``
+     - access, pattern
+     - stored word of each row at the first hold time
+   * - ``window_ns``
+     - power, leakage
+     - ``[t0, t1]`` of the average
+   * - ``patterns``
+     - leakage
+     - list of ``{label, ivdda, ivdd}``, the label in ``[a-z0-9_]``
+   * - ``read0_ns``
+     - margin
+     - edge of a read whose stack conducts
+   * - ``read1_ns``
+     - margin
+     - edge of a read whose stack is off
+   * - ``phase_q_ns``
+     - wtrip
+     - ``[t0, t1]`` in which WBL ramps down and Q starts high
+   * - ``phase_qb_ns``
+     - wtrip
+     - ``[t0, t1]`` in which WBLB ramps down and QB starts high
+
+A key in parentheses is optional for that bench, and its check runs when it is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Bench
+     - Net roles
+   * - access, pattern
+     - ``clk``, ``rdata`` (MSB first), ``ra``, ``wa`` (lists), ``rwle``, ``wwle``, ``rbl``,
+       ``ref``, ``iso``
+   * - power
+     - ``ivdda``, ``ivdd``
+   * - margin
+     - ``rbl``, ``ref``, ``iso``
+   * - wtrip
+     - ``wbl``, ``wblb``, ``q``, ``qb``
+
+The measurement reads these files from the run's folder: ``wave.txt``, ``cells.txt`` wherever
+``hold_ns`` is given (it must reach the last hold time), and ``offset.txt`` for the margin.
