@@ -5,11 +5,14 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SETUP_STAMP := build/setup.stamp
 
-.PHONY: all setup benches check test signoff clean
+.PHONY: all setup benches nodesets check test signoff clean
 
-all: setup ctrl benches
-	@echo "make: access bench at tt, two whole-macro runs of about 5 CPU-minutes each"
-	$(SIGNOFF) sim signoff/helda.toml access --corner tt
+# run the access bench at tt, reporting each of its two runs as it finishes
+all: setup ctrl layout benches
+	@echo "make: signoff sim of the access bench at tt, two whole-macro runs of about 8 minutes each on one core"
+	@$(PYTHON) -m helda.progress build/signoff/helda.sim.access & watcher=$$!; \
+	$(SIGNOFF) sim signoff/helda.toml access --corner tt; status=$$?; \
+	kill $$watcher; exit $$status
 
 # install the Python packages once, again when the list changes
 setup: $(SETUP_STAMP)
@@ -20,18 +23,32 @@ $(SETUP_STAMP): requirements.txt
 	@mkdir -p $(dir $@) && touch $@
 
 include mk/ctrl.mk
+include mk/layout.mk
 include mk/tables.mk
 
 benches:
 	$(PYTHON) -m helda.benchgen benches
 
+# solve each deck's operating point again from the runs of the last sign-off, after a netlist change
+NODESET_RUNS := access/tt pattern/tt_vdd_0.9 power/tt leakage/ff margin/ss_vdd_0.9_sample_1
+nodesets:
+	@set -e; for run in $(NODESET_RUNS); do \
+	  $(PYTHON) -m helda.nodesets $${run%%/*} build/signoff/helda/spec/$$run; done
+	$(PYTHON) -m helda.benchgen benches
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup ctrl benches
-	@set -e; for config in $(CONFIGS); do echo "signoff run $$config"; $(SIGNOFF) run $$config; done
+# run every configuration, reporting each simulation as it finishes
+signoff: setup ctrl layout benches
+	@echo "make: signoff run of every configuration, about 300 CPU-minutes in all (README)"
+	@set -e; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(PYTHON) -m helda.progress build/signoff/$$(basename $$config .toml) & watcher=$$!; \
+	  status=0; $(SIGNOFF) run $$config || status=$$?; \
+	  kill $$watcher; [ $$status -eq 0 ]; done
 
-check: setup ctrl benches test signoff
+check: setup ctrl layout benches test signoff
 
 clean:
 	rm -rf build

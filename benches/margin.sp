@@ -1,9 +1,10 @@
 HELDA read margin: differential at isolation less the sense amplifier's own offset
+* written by helda/benchgen.py (make benches), do not edit
 .include spice/helda_refcolumn.sp
 .include spice/helda_column.sp
 .include spice/helda_slice.sp
 
-* mode 0 reads the array, mode 1 holds the wordlines off and drives both lines
+* mode 0 reads the array, mode 1 drives both lines from sources
 .param mode=0 dv=0 vcm={vdd}
 
 * supplies
@@ -11,11 +12,11 @@ VDDA vdda 0 {vdd}
 VDD vdd 0 {vdd}
 
 * clock and the control's outputs through the source resistance
-VCLK clk_src 0 pwl(0 0 3.000n 0 3.100n {vdd} 8.000n {vdd} 8.100n 0 15.500n 0 15.600n {vdd} 20.500n {vdd} 20.600n 0)
+VCLK clk_src 0 pwl(0 0 1.000n 0 1.100n {vdd} 6.000n {vdd} 6.100n 0 13.500n 0 13.600n {vdd} 18.500n {vdd} 18.600n 0)
 RCLK clk_src clk 1k
-Vgo go_src 0 pwl(0 0 3.400n 0 3.500n {vdd} 15.900n {vdd} 16.000n 0)
+Vgo go_src 0 pwl(0 0 1.400n 0 1.500n {vdd} 13.900n {vdd} 14.000n 0)
 Rgo go_src go 1k
-Vra0 ra0_src 0 pwl(0 0 15.900n 0 16.000n {vdd})
+Vra0 ra0_src 0 pwl(0 0 13.900n 0 14.000n {vdd})
 Rra0 ra0_src ra0 1k
 VRE re 0 {vdd}
 VWE we 0 0
@@ -26,9 +27,7 @@ VRA1 ra1 0 0
 * timing, replica and read decoder
 XTIM go clk re we rblr pchb rwle rwlr wwle iso sae vdd 0 helda_timing
 XREP rwlr pchb rblr vdd 0 helda_replica
-XDEC ra3 ra2 ra1 ra0 en rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vdd 0 helda_rowdec
-RENA rwle en {mode > 0.5 ? 1e9 : 1}
-RENB en 0 {mode > 0.5 ? 1 : 1e9}
+XDEC ra3 ra2 ra1 ra0 rwle rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vdd 0 helda_rowdec
 
 * wordline wire and the other fifteen columns' access gates
 XWR0 rwl0 0 cparasitic c=11f
@@ -65,8 +64,9 @@ XWR15 rwl15 0 cparasitic c=11f
 XWG15 0 rwl15 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 
 * column 0 and the reference column
-XS rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb iso sae ref 0 q0 rbl0 vdda vdd 0 helda_slice
+XS rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb iso sae ref 0 q0 rbl0 wbl0 wblb0 vdda vdd 0 helda_slice
 CQ0 q0 0 5f
+XWREF ref 0 cparasitic c=12f
 
 * fifteen dummy bitlines, each with its own sense amplifier on REF
 XPD1 pchb dbl1 vdda helda_precharge
@@ -130,15 +130,15 @@ XSD15 iso sae dbl15 ref dq15 vdd 0 helda_sense
 XLD15 dbl15 0 cparasitic c=16f
 CQD15 dq15 0 5f
 
-* line sources for the offset search
-VBLS bl_src 0 {vcm + dv}
+* line sources for the offset search, a gigaohm off the lines in a read
+VBLS bl_src 0 {vcm + dv / 2}
 RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e9}
-VREFS ref_src 0 {vcm}
+VREFS ref_src 0 {vcm - dv / 2}
 RREFS ref_src ref {mode > 0.5 ? 100 : 1e9}
 
 * row 1 stores 1, every other row 0, so fifteen unselected cells leak on a '1' read
-.ic v(xs.xcol.xc0.q)=0 v(xs.xcol.xc1.q)={vdd} v(xs.xcol.xc2.q)=0 v(xs.xcol.xc3.q)=0 v(xs.xcol.xc4.q)=0 v(xs.xcol.xc5.q)=0 v(xs.xcol.xc6.q)=0 v(xs.xcol.xc7.q)=0 v(xs.xcol.xc8.q)=0 v(xs.xcol.xc9.q)=0 v(xs.xcol.xc10.q)=0 v(xs.xcol.xc11.q)=0 v(xs.xcol.xc12.q)=0 v(xs.xcol.xc13.q)=0 v(xs.xcol.xc14.q)=0 v(xs.xcol.xc15.q)=0
-.ic v(xs.xcol.xsa.srq)=0 v(xs.xcol.xsa.srqb)={vdd}
+.ic v(xs.xcol_xc0_q)=0 v(xs.xcol_xc1_q)={vdd} v(xs.xcol_xc2_q)=0 v(xs.xcol_xc3_q)=0 v(xs.xcol_xc4_q)=0 v(xs.xcol_xc5_q)=0 v(xs.xcol_xc6_q)=0 v(xs.xcol_xc7_q)=0 v(xs.xcol_xc8_q)=0 v(xs.xcol_xc9_q)=0 v(xs.xcol_xc10_q)=0 v(xs.xcol_xc11_q)=0 v(xs.xcol_xc12_q)=0 v(xs.xcol_xc13_q)=0 v(xs.xcol_xc14_q)=0 v(xs.xcol_xc15_q)=0
+.ic v(xs.xcol_xsa_srq)=0 v(xs.xcol_xsa_srqb)={vdd}
 .ic v(xsd1.srq)=0 v(xsd1.srqb)={vdd}
 .ic v(xsd2.srq)=0 v(xsd2.srqb)={vdd}
 .ic v(xsd3.srq)=0 v(xsd3.srqb)={vdd}
@@ -155,33 +155,102 @@ RREFS ref_src ref {mode > 0.5 ? 100 : 1e9}
 .ic v(xsd14.srq)=0 v(xsd14.srqb)={vdd}
 .ic v(xsd15.srq)=0 v(xsd15.srqb)={vdd}
 
+* margin operating point as shares of the supply, written by helda/nodesets.py
+* from ss_vdd_0.9_sample_1 at 0.9 V
+.nodeset v(bl_src)={1.0000*vdd} v(clk)={0.0000*vdd} v(clk_src)={0.0000*vdd} v(dbl1)={1.0000*vdd} v(dbl2)={1.0000*vdd} v(dbl3)={1.0000*vdd}
+.nodeset v(dbl4)={1.0000*vdd} v(dbl5)={1.0000*vdd} v(dbl6)={1.0000*vdd} v(dbl7)={1.0000*vdd} v(dbl8)={1.0000*vdd} v(dbl9)={1.0000*vdd}
+.nodeset v(dbl10)={1.0000*vdd} v(dbl11)={1.0000*vdd} v(dbl12)={1.0000*vdd} v(dbl13)={1.0000*vdd} v(dbl14)={1.0000*vdd} v(dbl15)={1.0000*vdd}
+.nodeset v(dq1)={0.0000*vdd} v(dq2)={0.0000*vdd} v(dq3)={0.0000*vdd} v(dq4)={0.0000*vdd} v(dq5)={0.0000*vdd} v(dq6)={0.0000*vdd}
+.nodeset v(dq7)={0.0000*vdd} v(dq8)={0.0000*vdd} v(dq9)={0.0000*vdd} v(dq10)={0.0000*vdd} v(dq11)={0.0000*vdd} v(dq12)={0.0000*vdd}
+.nodeset v(dq13)={0.0000*vdd} v(dq14)={0.0000*vdd} v(dq15)={0.0000*vdd} v(go)={0.0000*vdd} v(go_src)={0.0000*vdd} v(iso)={0.0000*vdd}
+.nodeset v(pchb)={0.0000*vdd} v(q0)={0.0000*vdd} v(ra0)={0.0000*vdd} v(ra0_src)={0.0000*vdd} v(ra1)={0.0000*vdd} v(ra2)={0.0000*vdd}
+.nodeset v(ra3)={0.0000*vdd} v(rbl0)={1.0000*vdd} v(rblr)={1.0000*vdd} v(re)={1.0000*vdd} v(ref)={1.0000*vdd} v(ref_src)={1.0000*vdd}
+.nodeset v(rwl0)={0.0000*vdd} v(rwl1)={0.0000*vdd} v(rwl2)={0.0000*vdd} v(rwl3)={0.0000*vdd} v(rwl4)={0.0000*vdd} v(rwl5)={0.0000*vdd}
+.nodeset v(rwl6)={0.0000*vdd} v(rwl7)={0.0000*vdd} v(rwl8)={0.0000*vdd} v(rwl9)={0.0000*vdd} v(rwl10)={0.0000*vdd} v(rwl11)={0.0000*vdd}
+.nodeset v(rwl12)={0.0000*vdd} v(rwl13)={0.0000*vdd} v(rwl14)={0.0000*vdd} v(rwl15)={0.0000*vdd} v(rwle)={0.0000*vdd} v(rwlr)={0.0000*vdd}
+.nodeset v(sae)={0.0000*vdd} v(wbl0)={0.0000*vdd} v(wblb0)={1.0000*vdd} v(we)={0.0000*vdd} v(wwle)={0.0000*vdd} v(xdec.a0b)={1.0000*vdd}
+.nodeset v(xdec.a1b)={1.0000*vdd} v(xdec.a2b)={1.0000*vdd} v(xdec.a3b)={1.0000*vdd} v(xdec.h0)={1.0000*vdd} v(xdec.h1)={0.0000*vdd} v(xdec.h2)={0.0000*vdd}
+.nodeset v(xdec.h3)={0.0000*vdd} v(xdec.l0)={1.0000*vdd} v(xdec.l1)={0.0000*vdd} v(xdec.l2)={0.0000*vdd} v(xdec.l3)={0.0000*vdd} v(xdec.xh0.mid)={0.0000*vdd}
+.nodeset v(xdec.xh0.yb)={0.0000*vdd} v(xdec.xh1.mid)={0.8468*vdd} v(xdec.xh1.yb)={1.0000*vdd} v(xdec.xh2.mid)={0.0000*vdd} v(xdec.xh2.yb)={1.0000*vdd} v(xdec.xh3.mid)={0.0350*vdd}
+.nodeset v(xdec.xh3.yb)={1.0000*vdd} v(xdec.xl0.mid)={0.0000*vdd} v(xdec.xl0.yb)={0.0000*vdd} v(xdec.xl1.mid)={0.8396*vdd} v(xdec.xl1.yb)={1.0000*vdd} v(xdec.xl2.mid)={0.0000*vdd}
+.nodeset v(xdec.xl2.yb)={1.0000*vdd} v(xdec.xl3.mid)={0.0391*vdd} v(xdec.xl3.yb)={1.0000*vdd} v(xdec.xw0.mid1)={0.0000*vdd} v(xdec.xw0.mid2)={0.0000*vdd} v(xdec.xw0.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw1.mid1)={0.0348*vdd} v(xdec.xw1.mid2)={0.0000*vdd} v(xdec.xw1.wlb)={1.0000*vdd} v(xdec.xw2.mid1)={0.0533*vdd} v(xdec.xw2.mid2)={0.0000*vdd} v(xdec.xw2.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw3.mid1)={0.0570*vdd} v(xdec.xw3.mid2)={0.0000*vdd} v(xdec.xw3.wlb)={1.0000*vdd} v(xdec.xw4.mid1)={0.4018*vdd} v(xdec.xw4.mid2)={0.4018*vdd} v(xdec.xw4.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw5.mid1)={0.0628*vdd} v(xdec.xw5.mid2)={0.0141*vdd} v(xdec.xw5.wlb)={1.0000*vdd} v(xdec.xw6.mid1)={0.0724*vdd} v(xdec.xw6.mid2)={0.0230*vdd} v(xdec.xw6.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw7.mid1)={0.0783*vdd} v(xdec.xw7.mid2)={0.0166*vdd} v(xdec.xw7.wlb)={1.0000*vdd} v(xdec.xw8.mid1)={0.4039*vdd} v(xdec.xw8.mid2)={0.4039*vdd} v(xdec.xw8.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw9.mid1)={0.0599*vdd} v(xdec.xw9.mid2)={0.0115*vdd} v(xdec.xw9.wlb)={1.0000*vdd} v(xdec.xw10.mid1)={0.0888*vdd} v(xdec.xw10.mid2)={0.0083*vdd} v(xdec.xw10.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw11.mid1)={0.0514*vdd} v(xdec.xw11.mid2)={0.0202*vdd} v(xdec.xw11.wlb)={1.0000*vdd} v(xdec.xw12.mid1)={0.4059*vdd} v(xdec.xw12.mid2)={0.4059*vdd} v(xdec.xw12.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw13.mid1)={0.0569*vdd} v(xdec.xw13.mid2)={0.0128*vdd} v(xdec.xw13.wlb)={1.0000*vdd} v(xdec.xw14.mid1)={0.0764*vdd} v(xdec.xw14.mid2)={0.0348*vdd} v(xdec.xw14.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw15.mid1)={0.0427*vdd} v(xdec.xw15.mid2)={0.0152*vdd} v(xdec.xw15.wlb)={1.0000*vdd} v(xrep.xs0.stack)={0.0000*vdd} v(xrep.xs1.stack)={0.0000*vdd} v(xrep.xs2.stack)={0.0000*vdd}
+.nodeset v(xrep.xs3.stack)={0.0000*vdd} v(xrep.xs4.stack)={0.0000*vdd} v(xrep.xs5.stack)={0.0000*vdd} v(xrep.xs6.stack)={0.0000*vdd} v(xrep.xs7.stack)={0.0000*vdd} v(xrep.xs8.stack)={0.0000*vdd}
+.nodeset v(xrep.xs9.stack)={0.0000*vdd} v(xrep.xs10.stack)={0.0000*vdd} v(xrep.xs11.stack)={0.0000*vdd} v(xrep.xs12.stack)={0.0000*vdd} v(xrep.xs13.stack)={0.0000*vdd} v(xrep.xs14.stack)={0.0000*vdd}
+.nodeset v(xrep.xs15.stack)={0.0000*vdd} v(xs.xcol_xc0_qb)={1.0000*vdd} v(xs.xcol_xc0_stack)={0.0000*vdd} v(xs.xcol_xc1_qb)={0.0000*vdd} v(xs.xcol_xc1_stack)={0.0019*vdd} v(xs.xcol_xc2_qb)={1.0000*vdd}
+.nodeset v(xs.xcol_xc2_stack)={0.0000*vdd} v(xs.xcol_xc3_qb)={1.0000*vdd} v(xs.xcol_xc3_stack)={0.0000*vdd} v(xs.xcol_xc4_qb)={1.0000*vdd} v(xs.xcol_xc4_stack)={0.0000*vdd} v(xs.xcol_xc5_qb)={1.0000*vdd}
+.nodeset v(xs.xcol_xc5_stack)={0.0000*vdd} v(xs.xcol_xc6_qb)={1.0000*vdd} v(xs.xcol_xc6_stack)={0.0000*vdd} v(xs.xcol_xc7_qb)={1.0000*vdd} v(xs.xcol_xc7_stack)={0.0000*vdd} v(xs.xcol_xc8_qb)={1.0000*vdd}
+.nodeset v(xs.xcol_xc8_stack)={0.0000*vdd} v(xs.xcol_xc9_qb)={1.0000*vdd} v(xs.xcol_xc9_stack)={0.0000*vdd} v(xs.xcol_xc10_qb)={1.0000*vdd} v(xs.xcol_xc10_stack)={0.0000*vdd} v(xs.xcol_xc11_qb)={1.0000*vdd}
+.nodeset v(xs.xcol_xc11_stack)={0.0000*vdd} v(xs.xcol_xc12_qb)={1.0000*vdd} v(xs.xcol_xc12_stack)={0.0000*vdd} v(xs.xcol_xc13_qb)={1.0000*vdd} v(xs.xcol_xc13_stack)={0.0000*vdd} v(xs.xcol_xc14_qb)={1.0000*vdd}
+.nodeset v(xs.xcol_xc14_stack)={0.0000*vdd} v(xs.xcol_xc15_qb)={1.0000*vdd} v(xs.xcol_xc15_stack)={0.0000*vdd} v(xs.xcol_xsa_in_bl)={1.0000*vdd} v(xs.xcol_xsa_in_ref)={1.0000*vdd} v(xs.xcol_xsa_mid_bl)={1.0000*vdd}
+.nodeset v(xs.xcol_xsa_mid_ref)={1.0000*vdd} v(xs.xcol_xsa_reset_b)={1.0000*vdd} v(xs.xcol_xsa_set_b)={1.0000*vdd} v(xs.xcol_xsa_srq_stack)={0.0000*vdd} v(xs.xcol_xsa_srqb_stack)={0.0000*vdd} v(xs.xcol_xsa_tail)={0.9213*vdd}
+.nodeset v(xs.xref_xr0_stack)={0.0000*vdd} v(xs.xref_xr1_stack)={0.0000*vdd} v(xs.xref_xr2_stack)={0.0000*vdd} v(xs.xref_xr3_stack)={0.0000*vdd} v(xs.xref_xr4_stack)={0.0000*vdd} v(xs.xref_xr5_stack)={0.0000*vdd}
+.nodeset v(xs.xref_xr6_stack)={0.0000*vdd} v(xs.xref_xr7_stack)={0.0000*vdd} v(xs.xref_xr8_stack)={0.0000*vdd} v(xs.xref_xr9_stack)={0.0000*vdd} v(xs.xref_xr10_stack)={0.0000*vdd} v(xs.xref_xr11_stack)={0.0000*vdd}
+.nodeset v(xs.xref_xr12_stack)={0.0000*vdd} v(xs.xref_xr13_stack)={0.0000*vdd} v(xs.xref_xr14_stack)={0.0000*vdd} v(xs.xref_xr15_stack)={0.0000*vdd} v(xsd1.in_bl)={1.0000*vdd} v(xsd1.in_ref)={1.0000*vdd}
+.nodeset v(xsd1.mid_bl)={1.0000*vdd} v(xsd1.mid_ref)={1.0000*vdd} v(xsd1.reset_b)={1.0000*vdd} v(xsd1.set_b)={1.0000*vdd} v(xsd1.srq_stack)={0.0000*vdd} v(xsd1.srqb_stack)={0.0000*vdd}
+.nodeset v(xsd1.tail)={0.9104*vdd} v(xsd2.in_bl)={1.0000*vdd} v(xsd2.in_ref)={1.0000*vdd} v(xsd2.mid_bl)={1.0000*vdd} v(xsd2.mid_ref)={1.0000*vdd} v(xsd2.reset_b)={1.0000*vdd}
+.nodeset v(xsd2.set_b)={1.0000*vdd} v(xsd2.srq_stack)={0.0000*vdd} v(xsd2.srqb_stack)={0.0000*vdd} v(xsd2.tail)={0.9207*vdd} v(xsd3.in_bl)={1.0000*vdd} v(xsd3.in_ref)={1.0000*vdd}
+.nodeset v(xsd3.mid_bl)={1.0000*vdd} v(xsd3.mid_ref)={1.0000*vdd} v(xsd3.reset_b)={1.0000*vdd} v(xsd3.set_b)={1.0000*vdd} v(xsd3.srq_stack)={0.0000*vdd} v(xsd3.srqb_stack)={0.0000*vdd}
+.nodeset v(xsd3.tail)={0.9173*vdd} v(xsd4.in_bl)={1.0000*vdd} v(xsd4.in_ref)={1.0000*vdd} v(xsd4.mid_bl)={1.0000*vdd} v(xsd4.mid_ref)={1.0000*vdd} v(xsd4.reset_b)={1.0000*vdd}
+.nodeset v(xsd4.set_b)={1.0000*vdd} v(xsd4.srq_stack)={0.0000*vdd} v(xsd4.srqb_stack)={0.0000*vdd} v(xsd4.tail)={0.9190*vdd} v(xsd5.in_bl)={1.0000*vdd} v(xsd5.in_ref)={1.0000*vdd}
+.nodeset v(xsd5.mid_bl)={1.0000*vdd} v(xsd5.mid_ref)={1.0000*vdd} v(xsd5.reset_b)={1.0000*vdd} v(xsd5.set_b)={1.0000*vdd} v(xsd5.srq_stack)={0.0000*vdd} v(xsd5.srqb_stack)={0.0000*vdd}
+.nodeset v(xsd5.tail)={0.9193*vdd} v(xsd6.in_bl)={1.0000*vdd} v(xsd6.in_ref)={1.0000*vdd} v(xsd6.mid_bl)={1.0000*vdd} v(xsd6.mid_ref)={1.0000*vdd} v(xsd6.reset_b)={1.0000*vdd}
+.nodeset v(xsd6.set_b)={1.0000*vdd} v(xsd6.srq_stack)={0.0000*vdd} v(xsd6.srqb_stack)={0.0000*vdd} v(xsd6.tail)={0.9151*vdd} v(xsd7.in_bl)={1.0000*vdd} v(xsd7.in_ref)={1.0000*vdd}
+.nodeset v(xsd7.mid_bl)={1.0000*vdd} v(xsd7.mid_ref)={1.0000*vdd} v(xsd7.reset_b)={1.0000*vdd} v(xsd7.set_b)={1.0000*vdd} v(xsd7.srq_stack)={0.0000*vdd} v(xsd7.srqb_stack)={0.0000*vdd}
+.nodeset v(xsd7.tail)={0.9149*vdd} v(xsd8.in_bl)={1.0000*vdd} v(xsd8.in_ref)={1.0000*vdd} v(xsd8.mid_bl)={1.0000*vdd} v(xsd8.mid_ref)={1.0000*vdd} v(xsd8.reset_b)={1.0000*vdd}
+.nodeset v(xsd8.set_b)={1.0000*vdd} v(xsd8.srq_stack)={0.0000*vdd} v(xsd8.srqb_stack)={0.0000*vdd} v(xsd8.tail)={0.9270*vdd} v(xsd9.in_bl)={1.0000*vdd} v(xsd9.in_ref)={1.0000*vdd}
+.nodeset v(xsd9.mid_bl)={1.0000*vdd} v(xsd9.mid_ref)={1.0000*vdd} v(xsd9.reset_b)={1.0000*vdd} v(xsd9.set_b)={1.0000*vdd} v(xsd9.srq_stack)={0.0000*vdd} v(xsd9.srqb_stack)={0.0000*vdd}
+.nodeset v(xsd9.tail)={0.9199*vdd} v(xsd10.in_bl)={1.0000*vdd} v(xsd10.in_ref)={1.0000*vdd} v(xsd10.mid_bl)={1.0000*vdd} v(xsd10.mid_ref)={1.0000*vdd} v(xsd10.reset_b)={1.0000*vdd}
+.nodeset v(xsd10.set_b)={1.0000*vdd} v(xsd10.srq_stack)={0.0000*vdd} v(xsd10.srqb_stack)={0.0000*vdd} v(xsd10.tail)={0.9163*vdd} v(xsd11.in_bl)={1.0000*vdd} v(xsd11.in_ref)={1.0000*vdd}
+.nodeset v(xsd11.mid_bl)={1.0000*vdd} v(xsd11.mid_ref)={1.0000*vdd} v(xsd11.reset_b)={1.0000*vdd} v(xsd11.set_b)={1.0000*vdd} v(xsd11.srq_stack)={0.0000*vdd} v(xsd11.srqb_stack)={0.0000*vdd}
+.nodeset v(xsd11.tail)={0.9193*vdd} v(xsd12.in_bl)={1.0000*vdd} v(xsd12.in_ref)={1.0000*vdd} v(xsd12.mid_bl)={1.0000*vdd} v(xsd12.mid_ref)={1.0000*vdd} v(xsd12.reset_b)={1.0000*vdd}
+.nodeset v(xsd12.set_b)={1.0000*vdd} v(xsd12.srq_stack)={0.0000*vdd} v(xsd12.srqb_stack)={0.0000*vdd} v(xsd12.tail)={0.9204*vdd} v(xsd13.in_bl)={1.0000*vdd} v(xsd13.in_ref)={1.0000*vdd}
+.nodeset v(xsd13.mid_bl)={1.0000*vdd} v(xsd13.mid_ref)={1.0000*vdd} v(xsd13.reset_b)={1.0000*vdd} v(xsd13.set_b)={1.0000*vdd} v(xsd13.srq_stack)={0.0000*vdd} v(xsd13.srqb_stack)={0.0000*vdd}
+.nodeset v(xsd13.tail)={0.9173*vdd} v(xsd14.in_bl)={1.0000*vdd} v(xsd14.in_ref)={1.0000*vdd} v(xsd14.mid_bl)={1.0000*vdd} v(xsd14.mid_ref)={1.0000*vdd} v(xsd14.reset_b)={1.0000*vdd}
+.nodeset v(xsd14.set_b)={1.0000*vdd} v(xsd14.srq_stack)={0.0000*vdd} v(xsd14.srqb_stack)={0.0000*vdd} v(xsd14.tail)={0.9132*vdd} v(xsd15.in_bl)={1.0000*vdd} v(xsd15.in_ref)={1.0000*vdd}
+.nodeset v(xsd15.mid_bl)={1.0000*vdd} v(xsd15.mid_ref)={1.0000*vdd} v(xsd15.reset_b)={1.0000*vdd} v(xsd15.set_b)={1.0000*vdd} v(xsd15.srq_stack)={0.0000*vdd} v(xsd15.srqb_stack)={0.0000*vdd}
+.nodeset v(xsd15.tail)={0.9194*vdd} v(xtim.act)={0.0000*vdd} v(xtim.clkb)={1.0000*vdd} v(xtim.gob)={1.0000*vdd} v(xtim.gop)={0.0000*vdd} v(xtim.gopb)={1.0000*vdd}
+.nodeset v(xtim.pchbb)={1.0000*vdd} v(xtim.rwleb)={1.0000*vdd} v(xtim.rwlrb)={1.0000*vdd} v(xtim.sae1)={0.0000*vdd} v(xtim.saeb)={1.0000*vdd} v(xtim.saeb2)={1.0000*vdd}
+.nodeset v(xtim.same)={1.0000*vdd} v(xtim.trip)={0.0000*vdd} v(xtim.tripb)={1.0000*vdd} v(xtim.wwleb)={1.0000*vdd} v(xtim.xac.pm)={0.9676*vdd} v(xtim.xgk.nm)={0.0430*vdd}
+.nodeset v(xtim.xgk.pm)={1.0000*vdd} v(xtim.xgl.nm)={0.8001*vdd} v(xtim.xgl.pm)={1.0000*vdd} v(xtim.xpn.mid1)={0.3914*vdd} v(xtim.xpn.mid2)={0.3914*vdd} v(xtim.xpx.na)={0.0000*vdd}
+.nodeset v(xtim.xpx.nb)={0.8353*vdd} v(xtim.xpx.pm)={1.0000*vdd} v(xtim.xrn.mid1)={0.0000*vdd} v(xtim.xrn.mid2)={0.0000*vdd} v(xtim.xrr.mid1)={0.0000*vdd} v(xtim.xrr.mid2)={0.0000*vdd}
+.nodeset v(xtim.xsn.mid)={0.0298*vdd} v(xtim.xwn.mid1)={0.0705*vdd} v(xtim.xwn.mid2)={0.0176*vdd}
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(rbl0) v(ref) v(iso) v(q0) v(vdd) v(xs.xcol.xc0.q) v(xs.xcol.xc1.q)
-tran 20p 22.0n 0 100p
+save v(rbl0) v(ref) v(iso) v(vdd) v(xs.xcol_xc0_q) v(xs.xcol_xc1_q) v(xs.xcol_xsa_set_b) v(xs.xcol_xsa_reset_b)
+tran 20p 20.0n 0 100p
+rusage totiter traniter tranpoints totcputime
 wrdata wave.txt v(rbl0) v(ref) v(iso)
 
-* A failed operating point drops the initial conditions, so check the two read cells.
-let start0 = v(xs.xcol.xc0.q)[0] / v(vdd)[0]
-let start1 = v(xs.xcol.xc1.q)[0] / v(vdd)[0]
+* check the two read cells, because a failed operating point drops the initial conditions
+let start0 = v(xs.xcol_xc0_q)[0] / v(vdd)[0]
+let start1 = v(xs.xcol_xc1_q)[0] / v(vdd)[0]
 if start0 > 0.1 or start1 < 0.9
   echo "error: the read cells did not start from their initial conditions"
   quit 1
 end
 
-* common mode of the search from REF at the two isolation instants
+* take the common mode of the search from REF at the two isolation instants
 let halfv = v(vdd)[0] / 2
 set half = "$&halfv"
-meas tran tiso0 when v(iso)=$half rise=1 from=3.0n
-meas tran tiso1 when v(iso)=$half rise=1 from=15.5n
+meas tran tiso0 when v(iso)=$half rise=1 from=1.0n
+meas tran tiso1 when v(iso)=$half rise=1 from=13.5n
 meas tran ref0 find v(ref) at=$&tiso0
 meas tran ref1 find v(ref) at=$&tiso1
 let vcmv = (ref0 + ref1) / 2
 alterparam mode = 1
 alterparam vcm = $&vcmv
 
-* bisect on Q after the first read cycle
+* bisect on the latch's decision in the first read cycle
 set low = -0.04
 set high = 0.04
 set ones = 0
@@ -191,22 +260,30 @@ repeat 7
   set value = "$&middle"
   alterparam dv = $value
   reset
-  tran 20p 9.0n 0 100p
-  let qend = v(q0)[length(v(q0)) - 1]
-  if qend > $half
+  tran 20p 6.05n 0 100p
+  meas tran tsearch when v(iso)=$half rise=1 from=1.0n
+  meas tran held_bl find v(rbl0) at=$&tsearch
+  meas tran held_ref find v(ref) at=$&tsearch
+  let held = held_bl - held_ref
+  meas tran set_end find v(xs.xcol_xsa_set_b) at=6.0n
+  meas tran reset_end find v(xs.xcol_xsa_reset_b) at=6.0n
+  if reset_end > set_end
     set high = $value
+    set held_high = "$&held"
     set ones = 1
   else
     set low = $value
+    set held_low = "$&held"
     set zeros = 1
   end
 end
+rusage totiter traniter tranpoints totcputime
 * A latch that never flipped within the search range has no offset to report.
 if $ones = 0 or $zeros = 0
-  echo "error: Q did not take both values within dv = +-40 mV"
+  echo "error: the latch did not decide both ways within dv = +-40 mV"
   quit 1
 end
-let vos = ($low + $high) / 2
+let vos = ($held_low + $held_high) / 2
 print vos > offset.txt
 .endc
 .end

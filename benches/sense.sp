@@ -74,7 +74,7 @@ let vos_mv = 1000 * (dv_low + dv_high) / 2
 alterparam dv = 0.02
 alterparam q_start = 0
 reset
-tran 5p 6.5n
+tran 5p 6.5n 0 50p
 let half = v(vdd)[0] / 2
 meas tran sae_rise when v(sae)=$&half rise=1
 meas tran q_rise when v(q)=$&half rise=1
@@ -86,7 +86,7 @@ let t_rise = q_rise - sae_rise
 alterparam dv = -0.02
 alterparam q_start = 1
 reset
-tran 5p 6.5n
+tran 5p 6.5n 0 50p
 let half = v(vdd)[0] / 2
 meas tran sae_rise_again when v(sae)=$&half rise=1
 meas tran q_fall when v(q)=$&half fall=1

@@ -144,3 +144,58 @@ The margin deck now stops with an error when either read cell does not start fro
 condition, the leakage deck checks four cells in each copy the same way, and
 ``helda.measure`` compares every cell of the access and pattern decks with the start pattern
 (``start_errors``).
+
+Offset search biased by the output latch
+----------------------------------------
+
+The margin bench first found the in-situ offset by bisection on Q after CLK had fallen. Two
+samples at ss -20 C 0.9 V gave +9.1 and +13.4 mV, while the lone sense amplifier's offset over
+thirty samples at the same corner has a mean of -1.7 mV (``benches/sense.sp``). Near the offset
+the StrongARM latch has not decided when SAE falls at the end of the high phase, so it leaves a
+half-made pulse on one output. The output latch starts at Q low from its initial condition and
+keeps that value after a weak pulse, so a '1' needed a larger input than a '0' and every offset
+came out high. The search now ends as CLK falls and takes the decision from which of the
+latch's own outputs (``set_b``, ``reset_b``) has fallen further. The same two samples then gave
+-6.4 and -2.0 mV (``signoff sim signoff/helda.toml margin --corner ss --samples 2``, schematic).
+
+Operating point with dynamic gmin stepping
+------------------------------------------
+
+Every whole-macro run started with a singular matrix at the first Newton step (the sense
+amplifiers' held gates and the stacked nodes have no DC path while every node sits at zero), so
+ngspice fell back to dynamic gmin stepping. With the cells and output latches held by ``.ic``
+that cost 86 s of analysis time at tt 1.2 V with KLU, against 13 s for the same netlist without
+initial conditions (one access deck, run to 0.5 ns by hand). Each deck now carries a
+``.nodeset`` for every node, written by ``helda/nodesets.py`` from a solved operating point of
+the same deck as a share of the supply. The same run then converged in five Newton iterations
+and 11 s, with the cells and latches at their initial conditions. A stale guess only costs time,
+because ngspice ignores a nodeset on a node that is gone and the ``.ic`` lines still set the
+state, but the numbered inner nodes of the kit's capacitor subcircuits must stay out of it,
+because signoff renames them inside the extracted slice and ngspice then stops with a syntax
+error.
+
+Sense amplifier bench at a 5 ps maximum step
+--------------------------------------------
+
+``benches/sense.sp`` ran ``tran 5p 6.5n``, whose maximum step defaults to the 5 ps print step,
+so each of its fourteen transients took more than 1,300 points. With a 50 ps maximum step one
+sample at tt 0.9 V took 3.8 s instead of 10.3 s, gave the same offset (4.263 mV) and a resolve
+time of 937 ps against 950 ps. The resolve time is printed for the datasheet and gates nothing.
+
+Bench switch between the timing and the read decoder
+----------------------------------------------------
+
+The margin bench held the wordlines off during the offset search through a resistor between
+RWLE and the read decoder's enable, 1 ohm in the read and 1 Gohm in the search. The decoder's
+enable is now RWLE itself, and the search reads row 0 under its own timing with both lines
+driven through 100 ohm. The selected cell and the reference stacks then draw current through
+the sources, so the offset is taken as the differential on RBL and REF at the instant ISO
+crosses VDD/2, the same instant at which the read's differential is taken.
+
+RBL track width and the REF slope
+---------------------------------
+
+The first drawn slice put REF's fall at 0.506 to 0.545 of a '0' bitline's (``benches/slice.sp``
+on the extracted slice, tt, ss and ff), with ff near the top of the 0.45 to 0.55 band. RBL's
+Metal2 track was narrowed from 0.3 to 0.2 um, which lowers RBL's capacitance, and the same bench
+then gave 0.497, 0.478 and 0.515. The supply tracks on either side of RBL stay 0.3 um wide.

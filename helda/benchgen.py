@@ -14,23 +14,38 @@ SOURCE_OHMS = "1k"
 INPUT_DELAY_NS = 1.0
 END_MARGIN_NS = 1.0
 GRID_NS = 0.25
+# the quiet parts of a cycle need no finer step, and it saved 10 % of the iterations
+MAX_STEP_NS = 1.0
 
 BITS = 16
 ROWS = 16
+ROOT = Path(__file__).resolve().parents[1]
+
+GENERATED = "* written by helda/benchgen.py (make benches), do not edit"
 
 PARENTS = ["helda_refcolumn", "helda_column", "helda_column_wires", "helda_slice", "helda_macro", "helda_top"]
 
 
-def cell_path(top, row, column):
-    if column == 0:
-        return f"{top}.xmac.xs0.xcol.xc{row}"
-    return f"{top}.xmac.xcol{column}.xc{row}"
+# The slice's extracted netlist is flat, so a net x1/n inside it is x1_n.
+SLICE_EXTRACTED = True
 
 
-def sense_path(top, column):
+def slice_node(instance, path):
+    if SLICE_EXTRACTED:
+        return f"{instance}.{path.replace('.', '_')}"
+    return f"{instance}.{path}"
+
+
+def cell_node(top, row, column, net):
     if column == 0:
-        return f"{top}.xmac.xs0.xcol.xsa"
-    return f"{top}.xmac.xcol{column}.xsa"
+        return slice_node(f"{top}.xmac.xs0", f"xcol.xc{row}.{net}")
+    return f"{top}.xmac.xcol{column}.xc{row}.{net}"
+
+
+def sense_node(top, column, net):
+    if column == 0:
+        return slice_node(f"{top}.xmac.xs0", f"xcol.xsa.{net}")
+    return f"{top}.xmac.xcol{column}.xsa.{net}"
 
 
 def checkerboard(row):
@@ -115,16 +130,16 @@ def initial_conditions(top, pattern):
     for row in range(ROWS):
         word = pattern(row)
         values = " ".join(
-            f"v({cell_path(top, row, column)}.q)={'{vdd}' if (word >> column) & 1 else '0'}"
+            f"v({cell_node(top, row, column, 'q')})={'{vdd}' if (word >> column) & 1 else '0'}"
             for column in range(BITS))
         lines.append(f".ic {values}")
     for column in range(BITS):
-        lines.append(f".ic v({sense_path(top, column)}.srq)=0 v({sense_path(top, column)}.srqb)={{vdd}}")
+        lines.append(f".ic v({sense_node(top, column, 'srq')})=0 v({sense_node(top, column, 'srqb')})={{vdd}}")
     return lines
 
 
 def header(title):
-    lines = [title]
+    lines = [title, GENERATED]
     lines += [f".include spice/{name}.sp" for name in PARENTS]
     lines += ["", "* supplies", "VDDA vdda 0 {vdd}", "VDD vdd 0 {vdd}", "VDDL vddl 0 {vdd}"]
     return lines
@@ -179,11 +194,11 @@ def function_deck(name, title, cycles, end, pattern, reset_pulses=()):
     saves = list(wave)
     for row in range(ROWS):
         for column in range(BITS):
-            path = cell_path(top, row, column)
-            saves += [f"v({path}.q)", f"v({path}.qb)"]
-            holds.append((f"hold_r{row}c{column}", f"v({path}.q) - v({path}.qb)"))
+            q, qb = (f"v({cell_node(top, row, column, net)})" for net in ("q", "qb"))
+            saves += [q, qb]
+            holds.append((f"hold_r{row}c{column}", f"{q} - {qb}"))
 
-    lines += ["", f".tran {GRID_NS}n {end}n 0 {GRID_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", f".tran {GRID_NS}n {end}n 0 {MAX_STEP_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames"]
     lines += [_wrap("save", saves)]
     lines += ["run", "rusage all"]
     lines += [_wrap("wrdata wave.txt", wave)]
@@ -295,7 +310,7 @@ def power_deck():
     lines += ["", "* register file with its control", top_instance("TOP", "", "vdda vdd vddl")]
     lines += ["", "* output load"] + [f"CRD{bit} rdata{bit} 0 20f" for bit in range(BITS)]
     lines += ["", "* every word written"] + initial_conditions(top, initial_pattern)
-    lines += ["", f".tran {GRID_NS}n {end}n 0 {GRID_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += ["", f".tran {GRID_NS}n {end}n 0 {MAX_STEP_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save i(vdda) i(vdd) v(clk)", "run", "rusage all", "wrdata wave.txt i(vdda) i(vdd) v(clk)", ".endc", ".end"]
     schedule = {
         "bench": "power",
@@ -329,8 +344,8 @@ def leakage_deck():
     lines += initial_conditions("xa", lambda row: 0x0000)
     lines += initial_conditions("xb", lambda row: 0xFFFF)
     probes = [(top, row, column) for top in ("xa", "xb") for row in (0, 15) for column in (0, 15)]
-    cells = [f"v({cell_path(top, row, column)}.q)" for top, row, column in probes]
-    lines += ["", f".tran {GRID_NS}n {end}n 0 {GRID_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
+    cells = [f"v({cell_node(top, row, column, 'q')})" for top, row, column in probes]
+    lines += ["", f".tran {GRID_NS}n {end}n 0 {MAX_STEP_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
               "save i(vdda) i(vdd) i(vdda_b) i(vdd_b) v(vdd) " + " ".join(cells), "run", "rusage all",
               "wrdata wave.txt i(vdda) i(vdd) i(vdda_b) i(vdd_b)", "",
               "* A failed operating point drops the initial conditions, so check the corner cells.",
@@ -353,8 +368,8 @@ def leakage_deck():
 
 def margin_deck():
     # Two read cycles of the slice under its own timing, then the offset of the same sense
-    # amplifier by bisection with the wordlines held off and both lines driven from sources.
-    edges = [3.0, 3.0 + PERIOD_NS]
+    # amplifier by bisection on the first cycle with both lines driven from sources.
+    edges = [1.0, 1.0 + PERIOD_NS]
     end = edges[-1] + HIGH_NS + 1.5
     go_delay = 0.4
     rows = list(reversed(range(ROWS)))
@@ -364,10 +379,11 @@ def margin_deck():
     for k, edge in enumerate(edges):
         stimulus.set("go", edge + go_delay, (k + 1) % 2)
     stimulus.set("ra0", edges[1] + go_delay, 1)
+    cells = [slice_node("xs", f"xcol.xc{r}.q") for r in range(ROWS)]
 
-    lines = ["HELDA read margin: differential at isolation less the sense amplifier's own offset"]
+    lines = ["HELDA read margin: differential at isolation less the sense amplifier's own offset", GENERATED]
     lines += [f".include spice/{name}.sp" for name in ("helda_refcolumn", "helda_column", "helda_slice")]
-    lines += ["", "* mode 0 reads the array, mode 1 holds the wordlines off and drives both lines",
+    lines += ["", "* mode 0 reads the array, mode 1 drives both lines from sources",
               ".param mode=0 dv=0 vcm={vdd}", "",
               "* supplies", "VDDA vdda 0 {vdd}", "VDD vdd 0 {vdd}", "",
               "* clock and the control's outputs through the source resistance"]
@@ -378,43 +394,49 @@ def margin_deck():
               "* timing, replica and read decoder",
               "XTIM go clk re we rblr pchb rwle rwlr wwle iso sae vdd 0 helda_timing",
               "XREP rwlr pchb rblr vdd 0 helda_replica",
-              f"XDEC ra3 ra2 ra1 ra0 en {rwl} vdd 0 helda_rowdec",
-              "RENA rwle en {mode > 0.5 ? 1e9 : 1}",
-              "RENB en 0 {mode > 0.5 ? 1 : 1e9}", "",
+              f"XDEC ra3 ra2 ra1 ra0 rwle {rwl} vdd 0 helda_rowdec", "",
               "* wordline wire and the other fifteen columns' access gates"]
     for r in range(ROWS):
         lines.append(f"XWR{r} rwl{r} 0 cparasitic c=11f")
         lines.append(f"XWG{r} 0 rwl{r} 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u")
     lines += ["", "* column 0 and the reference column",
-              f"XS {rwl} {wwl} pchb iso sae ref 0 q0 rbl0 vdda vdd 0 helda_slice",
-              "CQ0 q0 0 5f", "",
+              f"XS {rwl} {wwl} pchb iso sae ref 0 q0 rbl0 wbl0 wblb0 vdda vdd 0 helda_slice",
+              "CQ0 q0 0 5f",
+              "XWREF ref 0 cparasitic c=12f", "",
               "* fifteen dummy bitlines, each with its own sense amplifier on REF"]
     for k in range(1, BITS):
         lines += [f"XPD{k} pchb dbl{k} vdda helda_precharge",
                   f"XSD{k} iso sae dbl{k} ref dq{k} vdd 0 helda_sense",
                   f"XLD{k} dbl{k} 0 cparasitic c=16f",
                   f"CQD{k} dq{k} 0 5f"]
-    lines += ["", "* line sources for the offset search",
-              "VBLS bl_src 0 {vcm + dv}", "RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e9}",
-              "VREFS ref_src 0 {vcm}", "RREFS ref_src ref {mode > 0.5 ? 100 : 1e9}", "",
+    lines += ["", "* line sources for the offset search, a gigaohm off the lines in a read",
+              "VBLS bl_src 0 {vcm + dv / 2}", "RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e9}",
+              "VREFS ref_src 0 {vcm - dv / 2}", "RREFS ref_src ref {mode > 0.5 ? 100 : 1e9}", "",
               "* row 1 stores 1, every other row 0, so fifteen unselected cells leak on a '1' read"]
-    lines.append(".ic " + " ".join(f"v(xs.xcol.xc{r}.q)={'{vdd}' if r == 1 else '0'}" for r in range(ROWS)))
-    sense = ["xs.xcol.xsa"] + [f"xsd{k}" for k in range(1, BITS)]
-    lines += [f".ic v({path}.srq)=0 v({path}.srqb)={{vdd}}" for path in sense]
-    # the search reads Q once CLK has fallen, when the output latch holds what the sense amplifier gave it
-    search = edges[0] + HIGH_NS + 1.0
+    lines.append(".ic " + " ".join(f"v({cell})={'{vdd}' if r == 1 else '0'}" for r, cell in enumerate(cells)))
+    sense = [slice_node("xs", "xcol.xsa.")] + [f"xsd{k}." for k in range(1, BITS)]
+    lines += [f".ic v({path}srq)=0 v({path}srqb)={{vdd}}" for path in sense]
+
+    # The search ends as CLK falls, while SAE still holds the latch evaluating, and takes the
+    # latch's own decision from which of its outputs has fallen further. Reading Q instead
+    # counts a half-made decision as whatever the output latch held before, which biases the
+    # offset towards the latch's start state. The selected row and the reference stacks draw
+    # current through the sources, so the offset is the differential on the lines as ISO closes.
+    search = edges[0] + HIGH_NS
+    latch = slice_node("xs", "xcol.xsa.")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save v(rbl0) v(ref) v(iso) v(q0) v(vdd) v(xs.xcol.xc0.q) v(xs.xcol.xc1.q)",
+              f"save v(rbl0) v(ref) v(iso) v(vdd) v({cells[0]}) v({cells[1]}) v({latch}set_b) v({latch}reset_b)",
               f"tran 20p {end}n 0 100p",
+              "rusage totiter traniter tranpoints totcputime",
               "wrdata wave.txt v(rbl0) v(ref) v(iso)", "",
-              "* A failed operating point drops the initial conditions, so check the two read cells.",
-              "let start0 = v(xs.xcol.xc0.q)[0] / v(vdd)[0]",
-              "let start1 = v(xs.xcol.xc1.q)[0] / v(vdd)[0]",
+              "* check the two read cells, because a failed operating point drops the initial conditions",
+              f"let start0 = v({cells[0]})[0] / v(vdd)[0]",
+              f"let start1 = v({cells[1]})[0] / v(vdd)[0]",
               "if start0 > 0.1 or start1 < 0.9",
               "  echo \"error: the read cells did not start from their initial conditions\"",
               "  quit 1",
               "end", "",
-              "* common mode of the search from REF at the two isolation instants",
+              "* take the common mode of the search from REF at the two isolation instants",
               "let halfv = v(vdd)[0] / 2",
               "set half = \"$&halfv\"",
               f"meas tran tiso0 when v(iso)=$half rise=1 from={edges[0]}n",
@@ -424,7 +446,7 @@ def margin_deck():
               "let vcmv = (ref0 + ref1) / 2",
               "alterparam mode = 1",
               "alterparam vcm = $&vcmv", "",
-              "* bisect on Q after the first read cycle",
+              "* bisect on the latch's decision in the first read cycle",
               "set low = -0.04",
               "set high = 0.04",
               "set ones = 0",
@@ -434,22 +456,30 @@ def margin_deck():
               "  set value = \"$&middle\"",
               "  alterparam dv = $value",
               "  reset",
-              f"  tran 20p {search}n 0 100p",
-              "  let qend = v(q0)[length(v(q0)) - 1]",
-              "  if qend > $half",
+              f"  tran 20p {search + 0.05:.2f}n 0 100p",
+              f"  meas tran tsearch when v(iso)=$half rise=1 from={edges[0]}n",
+              "  meas tran held_bl find v(rbl0) at=$&tsearch",
+              "  meas tran held_ref find v(ref) at=$&tsearch",
+              "  let held = held_bl - held_ref",
+              f"  meas tran set_end find v({latch}set_b) at={search}n",
+              f"  meas tran reset_end find v({latch}reset_b) at={search}n",
+              "  if reset_end > set_end",
               "    set high = $value",
+              "    set held_high = \"$&held\"",
               "    set ones = 1",
               "  else",
               "    set low = $value",
+              "    set held_low = \"$&held\"",
               "    set zeros = 1",
               "  end",
               "end",
+              "rusage totiter traniter tranpoints totcputime",
               "* A latch that never flipped within the search range has no offset to report.",
               "if $ones = 0 or $zeros = 0",
-              "  echo \"error: Q did not take both values within dv = +-40 mV\"",
+              "  echo \"error: the latch did not decide both ways within dv = +-40 mV\"",
               "  quit 1",
               "end",
-              "let vos = ($low + $high) / 2",
+              "let vos = ($held_low + $held_high) / 2",
               "print vos > offset.txt",
               ".endc", ".end"]
     schedule = {
@@ -473,12 +503,22 @@ DECKS = {
 }
 
 
+def with_nodesets(name, lines):
+    # put the operating point guess ahead of the analysis, where one has been solved
+    path = ROOT / "benches" / f"{name}.nodeset"
+    if not path.exists():
+        return lines
+    start = next(k for k, line in enumerate(lines) if line.startswith((".tran", ".control")))
+    return lines[:start] + path.read_text().splitlines() + [""] + lines[start:]
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     out = Path(argv[0]) if argv else Path("benches")
     out.mkdir(parents=True, exist_ok=True)
     for name, build in DECKS.items():
         lines, schedule = build()
+        lines = with_nodesets(name, lines)
         deck = out / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
         (out / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
