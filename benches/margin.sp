@@ -228,7 +228,6 @@ set wr_singlescale
 set wr_vecnames
 save v(rbl0) v(ref) v(iso) v(vdd) v(xs.xcol_xc0_q) v(xs.xcol_xc1_q) v(xs.xcol_xsa_set_b) v(xs.xcol_xsa_reset_b)
 tran 20p 20.0n 0 100p
-rusage totiter traniter tranpoints totcputime
 wrdata wave.txt v(rbl0) v(ref) v(iso)
 
 * check the two read cells, because a failed operating point drops the initial conditions
@@ -277,7 +276,7 @@ repeat 7
     set zeros = 1
   end
 end
-rusage totiter traniter tranpoints totcputime
+rusage all
 * A latch that never flipped within the search range has no offset to report.
 if $ones = 0 or $zeros = 0
   echo "error: the latch did not decide both ways within dv = +-40 mV"

@@ -102,6 +102,7 @@ end
 
 echo "vos_mv = $&vos_mv"
 echo "t_resolve_ps = $&t_resolve_ps"
+rusage all
 .endc
 
 .end

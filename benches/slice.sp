@@ -193,5 +193,6 @@ meas tran rbl_stop find v(rbl0) at=$&t_stop
 meas tran ref_stop find v(ref) at=$&t_stop
 let ratio = (ref_start - ref_stop) / (rbl_start - rbl_stop)
 echo "ref_slope_ratio = $&ratio"
+rusage all
 .endc
 .end

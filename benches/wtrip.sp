@@ -30,5 +30,6 @@ set wr_vecnames
 save v(wbl) v(wblb) v(xc.q) v(xc.qb)
 run
 wrdata wave.txt v(wbl) v(wblb) v(xc.q) v(xc.qb)
+rusage all
 .endc
 .end
