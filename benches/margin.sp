@@ -30,37 +30,37 @@ XREP rwlr pchb rblr vdd 0 helda_replica
 XDEC ra3 ra2 ra1 ra0 rwle rwl15 rwl14 rwl13 rwl12 rwl11 rwl10 rwl9 rwl8 rwl7 rwl6 rwl5 rwl4 rwl3 rwl2 rwl1 rwl0 vdd 0 helda_rowdec
 
 * wordline wire and the other fifteen columns' access gates
-XWR0 rwl0 0 cparasitic c=11f
+XWR0 rwl0 0 cparasitic c=35f
 XWG0 0 rwl0 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR1 rwl1 0 cparasitic c=11f
+XWR1 rwl1 0 cparasitic c=35f
 XWG1 0 rwl1 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR2 rwl2 0 cparasitic c=11f
+XWR2 rwl2 0 cparasitic c=35f
 XWG2 0 rwl2 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR3 rwl3 0 cparasitic c=11f
+XWR3 rwl3 0 cparasitic c=35f
 XWG3 0 rwl3 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR4 rwl4 0 cparasitic c=11f
+XWR4 rwl4 0 cparasitic c=35f
 XWG4 0 rwl4 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR5 rwl5 0 cparasitic c=11f
+XWR5 rwl5 0 cparasitic c=35f
 XWG5 0 rwl5 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR6 rwl6 0 cparasitic c=11f
+XWR6 rwl6 0 cparasitic c=35f
 XWG6 0 rwl6 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR7 rwl7 0 cparasitic c=11f
+XWR7 rwl7 0 cparasitic c=35f
 XWG7 0 rwl7 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR8 rwl8 0 cparasitic c=11f
+XWR8 rwl8 0 cparasitic c=35f
 XWG8 0 rwl8 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR9 rwl9 0 cparasitic c=11f
+XWR9 rwl9 0 cparasitic c=35f
 XWG9 0 rwl9 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR10 rwl10 0 cparasitic c=11f
+XWR10 rwl10 0 cparasitic c=35f
 XWG10 0 rwl10 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR11 rwl11 0 cparasitic c=11f
+XWR11 rwl11 0 cparasitic c=35f
 XWG11 0 rwl11 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR12 rwl12 0 cparasitic c=11f
+XWR12 rwl12 0 cparasitic c=35f
 XWG12 0 rwl12 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR13 rwl13 0 cparasitic c=11f
+XWR13 rwl13 0 cparasitic c=35f
 XWG13 0 rwl13 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR14 rwl14 0 cparasitic c=11f
+XWR14 rwl14 0 cparasitic c=35f
 XWG14 0 rwl14 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
-XWR15 rwl15 0 cparasitic c=11f
+XWR15 rwl15 0 cparasitic c=35f
 XWG15 0 rwl15 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 
 * column 0 and the reference column
@@ -71,63 +71,63 @@ XWREF ref 0 cparasitic c=12f
 * fifteen dummy bitlines, each with its own sense amplifier on REF
 XPD1 pchb dbl1 vdda helda_precharge
 XSD1 iso sae dbl1 ref dq1 vdd 0 helda_sense
-XLD1 dbl1 0 cparasitic c=16f
+XLD1 dbl1 0 cparasitic c=22f
 CQD1 dq1 0 5f
 XPD2 pchb dbl2 vdda helda_precharge
 XSD2 iso sae dbl2 ref dq2 vdd 0 helda_sense
-XLD2 dbl2 0 cparasitic c=16f
+XLD2 dbl2 0 cparasitic c=22f
 CQD2 dq2 0 5f
 XPD3 pchb dbl3 vdda helda_precharge
 XSD3 iso sae dbl3 ref dq3 vdd 0 helda_sense
-XLD3 dbl3 0 cparasitic c=16f
+XLD3 dbl3 0 cparasitic c=22f
 CQD3 dq3 0 5f
 XPD4 pchb dbl4 vdda helda_precharge
 XSD4 iso sae dbl4 ref dq4 vdd 0 helda_sense
-XLD4 dbl4 0 cparasitic c=16f
+XLD4 dbl4 0 cparasitic c=22f
 CQD4 dq4 0 5f
 XPD5 pchb dbl5 vdda helda_precharge
 XSD5 iso sae dbl5 ref dq5 vdd 0 helda_sense
-XLD5 dbl5 0 cparasitic c=16f
+XLD5 dbl5 0 cparasitic c=22f
 CQD5 dq5 0 5f
 XPD6 pchb dbl6 vdda helda_precharge
 XSD6 iso sae dbl6 ref dq6 vdd 0 helda_sense
-XLD6 dbl6 0 cparasitic c=16f
+XLD6 dbl6 0 cparasitic c=22f
 CQD6 dq6 0 5f
 XPD7 pchb dbl7 vdda helda_precharge
 XSD7 iso sae dbl7 ref dq7 vdd 0 helda_sense
-XLD7 dbl7 0 cparasitic c=16f
+XLD7 dbl7 0 cparasitic c=22f
 CQD7 dq7 0 5f
 XPD8 pchb dbl8 vdda helda_precharge
 XSD8 iso sae dbl8 ref dq8 vdd 0 helda_sense
-XLD8 dbl8 0 cparasitic c=16f
+XLD8 dbl8 0 cparasitic c=22f
 CQD8 dq8 0 5f
 XPD9 pchb dbl9 vdda helda_precharge
 XSD9 iso sae dbl9 ref dq9 vdd 0 helda_sense
-XLD9 dbl9 0 cparasitic c=16f
+XLD9 dbl9 0 cparasitic c=22f
 CQD9 dq9 0 5f
 XPD10 pchb dbl10 vdda helda_precharge
 XSD10 iso sae dbl10 ref dq10 vdd 0 helda_sense
-XLD10 dbl10 0 cparasitic c=16f
+XLD10 dbl10 0 cparasitic c=22f
 CQD10 dq10 0 5f
 XPD11 pchb dbl11 vdda helda_precharge
 XSD11 iso sae dbl11 ref dq11 vdd 0 helda_sense
-XLD11 dbl11 0 cparasitic c=16f
+XLD11 dbl11 0 cparasitic c=22f
 CQD11 dq11 0 5f
 XPD12 pchb dbl12 vdda helda_precharge
 XSD12 iso sae dbl12 ref dq12 vdd 0 helda_sense
-XLD12 dbl12 0 cparasitic c=16f
+XLD12 dbl12 0 cparasitic c=22f
 CQD12 dq12 0 5f
 XPD13 pchb dbl13 vdda helda_precharge
 XSD13 iso sae dbl13 ref dq13 vdd 0 helda_sense
-XLD13 dbl13 0 cparasitic c=16f
+XLD13 dbl13 0 cparasitic c=22f
 CQD13 dq13 0 5f
 XPD14 pchb dbl14 vdda helda_precharge
 XSD14 iso sae dbl14 ref dq14 vdd 0 helda_sense
-XLD14 dbl14 0 cparasitic c=16f
+XLD14 dbl14 0 cparasitic c=22f
 CQD14 dq14 0 5f
 XPD15 pchb dbl15 vdda helda_precharge
 XSD15 iso sae dbl15 ref dq15 vdd 0 helda_sense
-XLD15 dbl15 0 cparasitic c=16f
+XLD15 dbl15 0 cparasitic c=22f
 CQD15 dq15 0 5f
 
 * line sources for the offset search, a gigaohm off the lines in a read

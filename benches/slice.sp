@@ -53,7 +53,7 @@ RWWL14 off wwl14 1k
 RWWL15 off wwl15 1k
 
 * word line 0: wire and access gates of the fifteen columns that are not drawn
-XWR0 rwl0 0 cparasitic c=11f
+XWR0 rwl0 0 cparasitic c=35f
 XWG0 0 rwl0 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u
 
 * the extracted slice, its output load and REF's wire along the sense amplifier row
@@ -64,63 +64,63 @@ XWREF ref 0 cparasitic c=12f
 * fifteen dummy bitlines, each with its own sense amplifier on REF
 XPD1 pchb dbl1 vdda helda_precharge
 XSD1 iso sae dbl1 ref dq1 vdd 0 helda_sense
-XLD1 dbl1 0 cparasitic c=16f
+XLD1 dbl1 0 cparasitic c=22f
 CQD1 dq1 0 5f
 XPD2 pchb dbl2 vdda helda_precharge
 XSD2 iso sae dbl2 ref dq2 vdd 0 helda_sense
-XLD2 dbl2 0 cparasitic c=16f
+XLD2 dbl2 0 cparasitic c=22f
 CQD2 dq2 0 5f
 XPD3 pchb dbl3 vdda helda_precharge
 XSD3 iso sae dbl3 ref dq3 vdd 0 helda_sense
-XLD3 dbl3 0 cparasitic c=16f
+XLD3 dbl3 0 cparasitic c=22f
 CQD3 dq3 0 5f
 XPD4 pchb dbl4 vdda helda_precharge
 XSD4 iso sae dbl4 ref dq4 vdd 0 helda_sense
-XLD4 dbl4 0 cparasitic c=16f
+XLD4 dbl4 0 cparasitic c=22f
 CQD4 dq4 0 5f
 XPD5 pchb dbl5 vdda helda_precharge
 XSD5 iso sae dbl5 ref dq5 vdd 0 helda_sense
-XLD5 dbl5 0 cparasitic c=16f
+XLD5 dbl5 0 cparasitic c=22f
 CQD5 dq5 0 5f
 XPD6 pchb dbl6 vdda helda_precharge
 XSD6 iso sae dbl6 ref dq6 vdd 0 helda_sense
-XLD6 dbl6 0 cparasitic c=16f
+XLD6 dbl6 0 cparasitic c=22f
 CQD6 dq6 0 5f
 XPD7 pchb dbl7 vdda helda_precharge
 XSD7 iso sae dbl7 ref dq7 vdd 0 helda_sense
-XLD7 dbl7 0 cparasitic c=16f
+XLD7 dbl7 0 cparasitic c=22f
 CQD7 dq7 0 5f
 XPD8 pchb dbl8 vdda helda_precharge
 XSD8 iso sae dbl8 ref dq8 vdd 0 helda_sense
-XLD8 dbl8 0 cparasitic c=16f
+XLD8 dbl8 0 cparasitic c=22f
 CQD8 dq8 0 5f
 XPD9 pchb dbl9 vdda helda_precharge
 XSD9 iso sae dbl9 ref dq9 vdd 0 helda_sense
-XLD9 dbl9 0 cparasitic c=16f
+XLD9 dbl9 0 cparasitic c=22f
 CQD9 dq9 0 5f
 XPD10 pchb dbl10 vdda helda_precharge
 XSD10 iso sae dbl10 ref dq10 vdd 0 helda_sense
-XLD10 dbl10 0 cparasitic c=16f
+XLD10 dbl10 0 cparasitic c=22f
 CQD10 dq10 0 5f
 XPD11 pchb dbl11 vdda helda_precharge
 XSD11 iso sae dbl11 ref dq11 vdd 0 helda_sense
-XLD11 dbl11 0 cparasitic c=16f
+XLD11 dbl11 0 cparasitic c=22f
 CQD11 dq11 0 5f
 XPD12 pchb dbl12 vdda helda_precharge
 XSD12 iso sae dbl12 ref dq12 vdd 0 helda_sense
-XLD12 dbl12 0 cparasitic c=16f
+XLD12 dbl12 0 cparasitic c=22f
 CQD12 dq12 0 5f
 XPD13 pchb dbl13 vdda helda_precharge
 XSD13 iso sae dbl13 ref dq13 vdd 0 helda_sense
-XLD13 dbl13 0 cparasitic c=16f
+XLD13 dbl13 0 cparasitic c=22f
 CQD13 dq13 0 5f
 XPD14 pchb dbl14 vdda helda_precharge
 XSD14 iso sae dbl14 ref dq14 vdd 0 helda_sense
-XLD14 dbl14 0 cparasitic c=16f
+XLD14 dbl14 0 cparasitic c=22f
 CQD14 dq14 0 5f
 XPD15 pchb dbl15 vdda helda_precharge
 XSD15 iso sae dbl15 ref dq15 vdd 0 helda_sense
-XLD15 dbl15 0 cparasitic c=16f
+XLD15 dbl15 0 cparasitic c=22f
 CQD15 dq15 0 5f
 
 * row 0 stores 0, so its read stack discharges RBL; the other rows store 1

@@ -199,3 +199,46 @@ The first drawn slice put REF's fall at 0.506 to 0.545 of a '0' bitline's (``ben
 on the extracted slice, tt, ss and ff), with ff near the top of the 0.45 to 0.55 band. RBL's
 Metal2 track was narrowed from 0.3 to 0.2 um, which lowers RBL's capacitance, and the same bench
 then gave 0.497, 0.478 and 0.515. The supply tracks on either side of RBL stay 0.3 um wide.
+
+Estimated loads against the extracted slice
+-------------------------------------------
+
+The undrawn columns, the replica and the margin bench's dummy lines carried wire loads
+estimated from the planned pitch. The extracted slice (``signoff extract``, capacitance only)
+gave larger ones, so every estimate was set to the drawn column's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Estimate
+     - Extracted
+     - Now used for the undrawn copies
+   * - RBL wiring
+     - 8 fF and 2.7 fF to WBL
+     - 17.1 fF (9.3 fF of it to VDDA)
+     - 17 fF on each column's RBL and on RBLR
+   * - RBL to WBL coupling
+     - 2.7 fF
+     - 0.015 fF, because RBL runs between the VDDA and VSS tracks
+     - none
+   * - WBL, WBLB
+     - 6 fF, 6 fF
+     - 8.8 fF, 19.1 fF (11 fF of WBLB to the VDDA track beside it)
+     - 9 fF, 19 fF
+   * - REF wiring
+     - 20 fF, about 8 fF of it down the reference column
+     - 79.6 fF in the slice, 54.8 fF of it to VSS
+     - 12 fF along the sense amplifier row of columns 1 to 15, which is not drawn
+   * - read wordline wiring
+     - 11 fF across the whole row
+     - 10.5 fF over column 0 and the reference column, about 0.35 fF/um
+     - 35 fF over columns 1 to 15, 46 fF on RWLR
+
+REF's wiring came out four times the estimate, mostly from the Metal3 straps across the eight
+fingers of every reference row, but the MIM padding was sized against the whole line, so the
+REF slope still lands in its band (``slice`` at tt, ss and ff). With the first estimates the
+replica carried about 5 fF less than the drawn RBL0 and fired early. With the extracted loads the
+differential at ISO of a '0' read at ss -20 C 0.9 V grew from 248 to 305 mV and access at ss 1.08 V
+from 3.15 to 3.38 ns (``signoff sim`` of ``margin`` with two samples and of ``access``, extracted
+slice).

@@ -397,7 +397,7 @@ def margin_deck():
               f"XDEC ra3 ra2 ra1 ra0 rwle {rwl} vdd 0 helda_rowdec", "",
               "* wordline wire and the other fifteen columns' access gates"]
     for r in range(ROWS):
-        lines.append(f"XWR{r} rwl{r} 0 cparasitic c=11f")
+        lines.append(f"XWR{r} rwl{r} 0 cparasitic c=35f")
         lines.append(f"XWG{r} 0 rwl{r} 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u")
     lines += ["", "* column 0 and the reference column",
               f"XS {rwl} {wwl} pchb iso sae ref 0 q0 rbl0 wbl0 wblb0 vdda vdd 0 helda_slice",
@@ -407,7 +407,7 @@ def margin_deck():
     for k in range(1, BITS):
         lines += [f"XPD{k} pchb dbl{k} vdda helda_precharge",
                   f"XSD{k} iso sae dbl{k} ref dq{k} vdd 0 helda_sense",
-                  f"XLD{k} dbl{k} 0 cparasitic c=16f",
+                  f"XLD{k} dbl{k} 0 cparasitic c=22f",
                   f"CQD{k} dq{k} 0 5f"]
     lines += ["", "* line sources for the offset search, a gigaohm off the lines in a read",
               "VBLS bl_src 0 {vcm + dv / 2}", "RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e9}",

@@ -48,37 +48,37 @@ XBW15 RBL15 WBL15 WBLB15 VSS helda_column_wires
 * REF along the sense amplifier row of columns 1 to 15, about 60 um of Metal2
 XWREF REF VSS cparasitic c=12f
 
-* wordline wires, about 75 um of Metal1 across sixteen columns and the reference column
-XWR0 RWL0 VSS cparasitic c=11f
-XWR1 RWL1 VSS cparasitic c=11f
-XWR2 RWL2 VSS cparasitic c=11f
-XWR3 RWL3 VSS cparasitic c=11f
-XWR4 RWL4 VSS cparasitic c=11f
-XWR5 RWL5 VSS cparasitic c=11f
-XWR6 RWL6 VSS cparasitic c=11f
-XWR7 RWL7 VSS cparasitic c=11f
-XWR8 RWL8 VSS cparasitic c=11f
-XWR9 RWL9 VSS cparasitic c=11f
-XWR10 RWL10 VSS cparasitic c=11f
-XWR11 RWL11 VSS cparasitic c=11f
-XWR12 RWL12 VSS cparasitic c=11f
-XWR13 RWL13 VSS cparasitic c=11f
-XWR14 RWL14 VSS cparasitic c=11f
-XWR15 RWL15 VSS cparasitic c=11f
-XWW0 WWL0 VSS cparasitic c=11f
-XWW1 WWL1 VSS cparasitic c=11f
-XWW2 WWL2 VSS cparasitic c=11f
-XWW3 WWL3 VSS cparasitic c=11f
-XWW4 WWL4 VSS cparasitic c=11f
-XWW5 WWL5 VSS cparasitic c=11f
-XWW6 WWL6 VSS cparasitic c=11f
-XWW7 WWL7 VSS cparasitic c=11f
-XWW8 WWL8 VSS cparasitic c=11f
-XWW9 WWL9 VSS cparasitic c=11f
-XWW10 WWL10 VSS cparasitic c=11f
-XWW11 WWL11 VSS cparasitic c=11f
-XWW12 WWL12 VSS cparasitic c=11f
-XWW13 WWL13 VSS cparasitic c=11f
-XWW14 WWL14 VSS cparasitic c=11f
-XWW15 WWL15 VSS cparasitic c=11f
+* wordline wires across columns 1 to 15, at the 0.35 fF/um of the drawn slice's rows
+XWR0 RWL0 VSS cparasitic c=35f
+XWR1 RWL1 VSS cparasitic c=35f
+XWR2 RWL2 VSS cparasitic c=35f
+XWR3 RWL3 VSS cparasitic c=35f
+XWR4 RWL4 VSS cparasitic c=35f
+XWR5 RWL5 VSS cparasitic c=35f
+XWR6 RWL6 VSS cparasitic c=35f
+XWR7 RWL7 VSS cparasitic c=35f
+XWR8 RWL8 VSS cparasitic c=35f
+XWR9 RWL9 VSS cparasitic c=35f
+XWR10 RWL10 VSS cparasitic c=35f
+XWR11 RWL11 VSS cparasitic c=35f
+XWR12 RWL12 VSS cparasitic c=35f
+XWR13 RWL13 VSS cparasitic c=35f
+XWR14 RWL14 VSS cparasitic c=35f
+XWR15 RWL15 VSS cparasitic c=35f
+XWW0 WWL0 VSS cparasitic c=35f
+XWW1 WWL1 VSS cparasitic c=35f
+XWW2 WWL2 VSS cparasitic c=35f
+XWW3 WWL3 VSS cparasitic c=35f
+XWW4 WWL4 VSS cparasitic c=35f
+XWW5 WWL5 VSS cparasitic c=35f
+XWW6 WWL6 VSS cparasitic c=35f
+XWW7 WWL7 VSS cparasitic c=35f
+XWW8 WWL8 VSS cparasitic c=35f
+XWW9 WWL9 VSS cparasitic c=35f
+XWW10 WWL10 VSS cparasitic c=35f
+XWW11 WWL11 VSS cparasitic c=35f
+XWW12 WWL12 VSS cparasitic c=35f
+XWW13 WWL13 VSS cparasitic c=35f
+XWW14 WWL14 VSS cparasitic c=35f
+XWW15 WWL15 VSS cparasitic c=35f
 .ends helda_macro
