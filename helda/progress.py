@@ -35,11 +35,13 @@ def main(argv=None):
     seen = set()
     print(f"progress: watching {folder}", flush=True)
 
-    # report each run once, when its measurement log appears
+    # report each run once, when its measurement log has stopped growing
     while True:
+        now = time.time()
         for post in sorted(folder.glob("spec/*/*/post.log")):
             run = post.parent
-            if run not in seen and post.stat().st_mtime >= start:
+            changed = post.stat().st_mtime
+            if run not in seen and start <= changed < now - POLL_SECONDS:
                 seen.add(run)
                 report(run)
         time.sleep(POLL_SECONDS)
