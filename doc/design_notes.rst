@@ -242,3 +242,47 @@ replica carried about 5 fF less than the drawn RBL0 and fired early. With the ex
 differential at ISO of a '0' read at ss -20 C 0.9 V grew from 248 to 305 mV and access at ss 1.08 V
 from 3.15 to 3.38 ns (``signoff sim`` of ``margin`` with two samples and of ``access``, extracted
 slice).
+
+Simulator options against the first cut's
+-----------------------------------------
+
+KLU and the operating point guesses change how ngspice solves, not what it solves, so both were
+compared with the first cut's options (``method=gear reltol=1e-3``, sparse solver, no
+``.nodeset``) on the same decks and netlists, with the extracted slice and the first wire
+estimates (``signoff sim`` with ``--out``, one run each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - First cut's options
+     - KLU and guesses
+   * - access tt, 1.2 V and 1.08 V
+     - 0 bit errors, 1.966 and 2.4799 ns
+     - 0 bit errors, 1.966 and 2.4799 ns
+   * - access ss 1.08 V
+     - 0 bit errors, 3.1527 ns, 886 s of analysis
+     - 0 bit errors, 3.1527 ns, 459 s of analysis
+   * - margin ss 0.9 V, two samples
+     - margin0 253.32 to 253.73 mV, margin1 197.28 to 211.79 mV
+     - margin0 253.32 to 253.73 mV, margin1 197.58 to 211.79 mV
+
+Bit errors are equal, access times agree to the last printed digit and margins within 0.3 mV.
+The whole-macro decks' maximum step then went from 0.25 to 1 ns, which at tt cut the transient
+iterations from 5,944 to 5,334 and gave 1.966 and 2.4801 ns, the same REF slope within 0.0001
+and no bit error.
+
+In-situ offset against the lone sense amplifier
+-----------------------------------------------
+
+Over the thirty margin samples of the sign-off run at ss -20 C 0.9 V the in-situ offset has a
+mean of +0.39 mV and a sigma of 3.2 mV, against -1.7 mV and 4.18 mV for the lone amplifier of
+``benches/sense.sp`` over thirty samples at the same corner (ff 85 C 0.9 V in situ: +0.67 mV and
+4.16 mV). The means differ by 2.1 mV, about twice their combined standard error. Two things
+differ between the benches, and neither was separated by a run of its own. The amplifier in
+the margin bench is the extracted one, whose three cross-couplings cannot all be mirror images
+(one wire of each pair takes another track), while the lone bench holds the schematic. Its inputs
+also sit at REF's common mode at ISO (about 0.69 V at ss) rather than VDD - 0.1 V, where the input
+pair has less overdrive and more gain over the latch, so the latch's own mismatch counts less,
+which fits the smaller sigma. The model should take its offset distribution from the margin
+bench, which holds the amplifier as it is used.

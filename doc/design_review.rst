@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation only. Each finding
 below names the case that fails, how serious it is, the fix that the design carries, and the
-test or run that now covers it. A second review added cases S1 to S5. Where the part that a fix
+test or run that now covers it. A second review added cases S1 to S5, and a review of the first
+cut, which read every block and reran a few benches, added C1 to C7. Where the part that a fix
 needs is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Findings
@@ -35,8 +36,8 @@ Findings
      - PCHB releases the read lines after the write drivers have settled, and the wordline
        follows two decoder gates later. Each column holds 2.7 fF between WBL and RBL as a
        coupling capacitor between the nets.
-     - ``pattern`` with concurrent writes of inverted data, ``margin`` on the schematic with the
-       coupling capacitor. The extracted slice is not drawn yet.
+     - ``pattern`` with concurrent writes of inverted data, and ``margin`` on the extracted slice,
+       where RBL runs between the VDDA and VSS tracks and couples 0.015 fF to WBL.
    * - R3
      - Sixteen isolation devices inject charge into REF against one into a data line, so REF
        rises far more than RBL at ISO and a stored 1 reads with a negative differential.
@@ -105,7 +106,9 @@ Findings
      - Once the slice is drawn, its extracted netlist replaces column 0 and the reference
        column in the benches of ``signoff/helda.toml``, and the extracted cell is used in
        ``wtrip``.
-     - Not built yet (drawn slice).
+     - Every deck of ``signoff/helda.toml`` that holds column 0 and the reference column
+       simulates the extracted slice, and ``wtrip`` the extracted cell. ``signoff/slice.toml``
+       holds the slice's DRC, LVS and its REF slope row.
    * - S2
      - The margin taken at SAE credits differential that develops after the latch is isolated.
      - serious
@@ -132,3 +135,48 @@ Findings
      - serious
      - Every whole-macro deck drives CLK with a 5 ns high phase.
      - ``access`` and ``pattern`` (``high_ns`` = 5 in their schedules).
+   * - C1
+     - The whole sign-off run cost 447 CPU-minutes, about 224 minutes on a 2-core machine, past
+       CI's 120. The extracted slice and the faults add to it.
+     - serious
+     - KLU, an operating point guess in every deck (no dynamic gmin stepping), a 1 ns maximum
+       step in the whole-macro decks, a cheaper offset search and a 50 ps maximum step in the
+       sense amplifier bench. The rest is the cost of the rows themselves.
+     - README's cost table, from one whole sign-off run: 303.6 CPU-minutes against 447, still
+       over 200, which ``signoff/pending`` lists as ``cpu_budget``.
+   * - C2
+     - The in-situ offsets of two margin samples at ss 0.9 V were +7.8 and +11.6 mV against a
+       lone amplifier mean of -1.7 mV, which would bias every margin and the model.
+     - check
+     - The offset search was biased by the output latch's start state. It now takes the
+       decision from the StrongARM outputs as CLK falls (design notes).
+     - ``margin`` and ``sense`` at ss 0.9 V, thirty samples each, compared in README.
+   * - C3
+     - Generated decks did not say so, and ``helda/measure.py`` opened with its key table.
+     - minor
+     - Each generated deck names its generator after the title line, and the keys are in
+       ``doc/benches.rst``.
+     - ``tests/test_benchgen.py`` regenerates every deck.
+   * - C4
+     - README was silent on stability and start-up rows.
+     - minor
+     - README states that the design has no feedback amplifier and no self-biased block.
+     - reading
+   * - C5
+     - ``make check`` on a fresh machine stopped at pytest.
+     - minor
+     - ``requirements.txt``, installed by ``make setup``, on which ``make``, ``make test`` and
+       ``make check`` depend. ``.ci/run`` calls the same step.
+     - ``.ci/run`` on a clean clone with an empty HOME.
+   * - C6
+     - ``make`` printed one line and then nothing for more than fifteen minutes.
+     - minor
+     - Each long step says what it runs and about how long it takes, and
+       ``helda/progress.py`` reports each simulation as its measurement finishes.
+     - ``make`` and ``make check``
+   * - C7
+     - The margin bench switched the read decoder's enable through a 1 ohm to 1 Gohm resistor.
+     - minor
+     - The decoder's enable is RWLE itself. The offset search reads row 0 with both lines
+       driven through 100 ohm and takes the differential on the lines as ISO closes.
+     - ``margin``

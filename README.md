@@ -28,34 +28,68 @@ synthesised to the kit's standard cells and simulated as transistors with the ma
  +---------------------------------------------------------------+
 ```
 
+The design has no feedback amplifier and no self-biased block. The sense amplifier is a clocked
+latch and every gate is biased from a rail, so no stability or start-up row applies.
+
 ## Results
 
-Every figure below comes from the schematic (hand-written SPICE with estimated wire loads and
-junction areas), simulated by ngspice with the kit's PSP models through `signoff`. None comes
-from an extracted layout, because the slice is not drawn yet. The run that made the figures is
-named below the table.
+Column 0 with the reference column (`helda_slice`) and the cell (`helda_cell`) are drawn by
+`layout/slice.py`. Every bench that holds them simulates their netlists as `signoff` extracts
+them (capacitance only), with the other fifteen columns, the replica, the decoders, the timing
+and the synthesised control as schematics whose wire loads are taken from the extracted column.
+The Source column names the netlist of the block that sets the figure. All figures come from one
+run of `.ci/run` on a clean clone of commit f36d95b (48.8 minutes on 8 cores), whose circuits and
+benches are those of this version. It ended in `SIGNOFF OPEN` for `signoff/helda.toml`, because
+the rows of the parts not built yet stand in `signoff/pending`, and in `SIGNOFF PASS` for
+`signoff/slice.toml`.
 
 | Row | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
-| function_typical: bit errors, write and read back both values and a write-through | 0 | 0 | tt 1.2 V | schematic |
-| function_corners: the same at each corner's supply | 0 | 0 at all five | every corner | schematic |
-| read_access: clock to valid RDATA at 1.08 V | at most 4 ns | 3.08 ns | ss -20 C | schematic |
-| pattern: checkerboard, inverse, read-modify-write at 80 MHz, 0.9 V | 0 bits | 0 at all five | every corner | schematic |
-| read_margin_mv: mean less 5 sigma of the margin, 30 samples each | at least 20 mV | 127 mV (margin0 at ss: 293 mV, sigma 29.5 mV) | ss -20 C 0.9 V | schematic |
-| margin1 at ss, margin0 and margin1 at ff (means, sigmas) | | 248 (6.8), 197 (14.0), 193 (7.1) mV | | schematic |
-| write_trip_mv: mean less 5 sigma, each side, 30 samples | at least 100 mV | 127 mV (QB side: 192 mV, sigma 13.1 mV) | ss -20 C 0.9 V | schematic |
-| power: array and periphery, a read and a write each cycle at 80 MHz | at most 0.7 mW | 0.324 mW | tt 1.2 V 27 C | schematic |
-| standby_leakage: VDDA, clock stopped, worse of two patterns | at most 2 uA | 1.72 uA (VDD 1.80 uA beside it) | ff 1.32 V 85 C | schematic |
+| function_typical: bit errors, write and read back both values and a write-through | 0 | 0 | tt 1.2 V | extracted slice |
+| function_corners: the same at each corner's supply | 0 | 0 at all five | every corner | extracted slice |
+| read_access: clock to valid RDATA at 1.08 V | at most 4 ns | 3.38 ns (tt 2.65, sf 2.66, fs 2.69, ff 2.13 ns) | ss -20 C | extracted slice |
+| pattern: checkerboard, inverse, read-modify-write at 80 MHz, 0.9 V | 0 bits | 0 at all five | every corner | extracted slice |
+| read_margin_mv: mean less 5 sigma of the margin, 30 samples each | at least 20 mV | 99.9 mV (margin0 at ff: 176.0 mV, sigma 15.2 mV) | ff 85 C 0.9 V | extracted slice |
+| margin0 and margin1 at ss, margin1 at ff: mean (sigma), mean less 5 sigma | | 291.6 (32.1), 131.3; 237.6 (9.2), 191.5; 171.3 (5.5), 144.0 mV | | extracted slice |
+| write_trip_mv: mean less 5 sigma, each side, 30 samples | at least 100 mV | 110.6 mV on the QB side (mean 183.9, sigma 14.7 mV), 141.4 mV on the Q side | ss -20 C 0.9 V | extracted cell |
+| power: array and periphery, a read and a write each cycle at 80 MHz | at most 0.7 mW | 0.385 mW (VDDA 0.109, VDD 0.276 mW) | tt 1.2 V 27 C | extracted slice |
+| standby_leakage: VDDA, clock stopped, worse of two patterns | at most 2 uA | 1.70 uA (VDD 1.78 uA beside it) | ff 1.32 V 85 C | extracted slice |
 | model_agreement, model_vmin (stretch) | within 15 %, 0.85 V | not built | | |
-| address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 234 ps (at 0.9 V: 504 ps) | ff | schematic |
-| reference_slope (project row): REF fall over a '0' bitline's | 0.45 to 0.55 | 0.465 to 0.474 | ff | schematic |
-| sense_offset_sigma (project row), 30 samples at 0.9 V | at most 6 mV | 4.79 mV (ss: 4.18 mV) | tt | schematic |
+| address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 234 ps (at 0.9 V: 504 ps) | ff | schematic timing and decoders |
+| reference_slope (project row): REF fall over a '0' bitline's, whole macro | 0.45 to 0.55 | 0.458 to 0.490 | ss | extracted slice |
+| reference_slope (slice row): the same on the slice alone, `benches/slice.sp` | 0.45 to 0.55 | 0.479 (ss), 0.499 (tt), 0.517 (ff) | ff | extracted slice |
+| sense_offset_sigma (project row), 30 samples at 0.9 V | at most 6 mV | 4.79 mV (ss: 4.18 mV) | tt | schematic amplifier |
 
-All figures come from one `signoff run signoff/helda.toml`, run by `.ci/run` on a clean clone of
-commit 7f24231 (whose circuits and benches are those of this version), which ended in
-`SIGNOFF OPEN` because the rows of the parts not built yet stand in `signoff/pending`. The differential at ISO behind the margins is above the
-plan's design band (see `doc/design_notes.rst`), and `doc/read_cycle.png` shows a read of a
-stored 0 at tt from an access run (schematic).
+The margin bench holds the timing, replica, read decoder, the extracted slice and fifteen dummy
+bitlines, each with its own sense amplifier on REF. The margin is RBL minus REF as ISO crosses
+VDD/2, less the offset of the same amplifier, found by bisection on its own latch outputs with both
+lines driven from sources. Over the thirty samples at ss that in-situ offset has a mean of
++0.39 mV and a sigma of 3.2 mV, against -1.7 mV and 4.18 mV for the lone amplifier
+(`doc/design_notes.rst`). The mean differential at ISO at 0.9 V is 291 mV for a '0' and 238 mV
+for a '1' at ss, and 175 and 172 mV at ff, above the plan's 100 to 180 mV band at ss.
+
+The extracted slice is what ran: in the run folder of the access bench at tt,
+`cells.spice` holds `helda_slice` as one flat subcircuit of 451 devices and 836 extracted
+capacitors, and the deck reaches the cells of column 0 by their flat names
+(`xtop.xmac.xs0.xcol_xc0_q`).
+
+### The drawn slice
+
+| Item | Value |
+|---|---|
+| cell | 6.6 by 3.3 um, 21.78 um2, DRC clean and LVS matched on its own |
+| slice | 29.6 by 82.6 um, 2,445 um2, 494 fF of extracted wiring, DRC clean and LVS matched |
+| sense amplifier, precharge and write driver | under column 0, at its 6.6 um pitch |
+| RBL | 17.1 fF of wiring, between the VDDA and VSS tracks (0.015 fF to WBL) |
+| REF | 79.6 fF of wiring in the slice, with a 12 by 12 um MIM pad |
+
+![Slice layout](doc/slice_layout.png)
+
+The crossed corners (slow and hot, fast and cold, fast and hot at 0.9 V, passives against
+transistors) are run outside CI by `make crossed` and written to `doc/crossed_corners.rst`. No
+block failed there. The least headroom was the address gap at ff -20 C 1.32 V (230 ps against
+150 ps) and the write trip at ss with best-case passives at 0.9 V (134 mV against 100 mV, ten
+samples).
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 `signoff/pending` with their reasons. CI prints that list.
@@ -63,14 +97,18 @@ Rows that are not met yet, and parts of the specification that are not built yet
 ## Setting up and running
 
 You need the IHP SG13G2 kit under `$PDK_ROOT` (`/opt/pdk` by default), ngspice 45, Yosys with
-`read_slang`, Python 3.11 with the packages that `.ci/run` installs, and `signoff`, the project's
-sign-off tool. Only `SIGNOFF PASS`, the last line of `signoff run`, is signed off; `SIGNOFF OPEN`
-means that every failure stands in `signoff/pending`.
+`read_slang`, KLayout, Magic and netgen, Python 3.11, and `signoff`, the project's sign-off tool.
+`make` and `make check` install the Python packages of `requirements.txt` first. Only
+`SIGNOFF PASS`, the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every
+failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | synthesises the control, writes the bench decks and runs the whole-macro access bench at tt, printing its figures |
-| `make check` | builds everything from source, runs pytest, then `signoff run` on every configuration in `signoff/` |
+| `make` | synthesises the control, draws the slice, writes the bench decks and runs the whole-macro access bench at tt, reporting each of its two runs as it finishes |
+| `make check` | builds everything from source, runs pytest, then `signoff run` on every configuration in `signoff/`, about 300 CPU-minutes |
+| `make crossed` | runs the crossed corners outside CI and writes `doc/crossed_corners.rst`, about an hour of CPU |
+| `make layout` | draws the slice and the cell into `build/layout` |
+| `make nodesets` | solves each deck's operating point again from the last sign-off run and rewrites the decks, after a netlist change |
 | `make tables` | remakes the gm/ID, leakage, read stack and delay tables in `tables/` from ngspice sweeps |
 | `make benches` | remakes the generated decks and schedules in `benches/` |
 
@@ -98,34 +136,61 @@ RDATA is not held across cycles without a read.
 
 | Path | Content |
 |---|---|
-| `spice/` | one subcircuit a file, each size with its reason; `helda_top.sp` joins the control and the macro |
+| `spice/` | one subcircuit a file, each size with its reason; `helda_top.sp` joins the control and the macro, and `helda_column_wires.sp` holds the wire loads of the undrawn columns |
+| `layout/` | `slice.py` (gdstk) draws `helda_slice` and `helda_cell`, `plot.py` makes `doc/slice_layout.png` |
 | `rtl/helda_ctrl.sv` | the control; `scripts/synth_ctrl.tcl` and `helda/ctrl_spice.py` turn it into `build/ctrl/helda_ctrl.sp` |
-| `benches/` | ngspice decks and their schedules; `helda/benchgen.py` generates all but `wtrip.sp` and `sense.sp` |
-| `helda/measure.py` | measurement of every deck, run by `signoff` after each simulation |
+| `benches/` | ngspice decks, their schedules and operating point guesses; `helda/benchgen.py` writes the whole-macro and margin decks, `helda/nodesets.py` the `.nodeset` files, and `doc/benches.rst` describes them all |
+| `helda/measure.py` | measurement of the generated decks and of `wtrip.sp`, run by `signoff` after each simulation |
+| `helda/progress.py`, `helda/cpuwatch.py`, `helda/cost.py` | progress of a run, CPU time of each ngspice run, and the cost table below |
+| `crossed/`, `helda/crossed.py` | the crossed corners' configuration, results and page |
 | `tables/` | device tables generated by `helda/tables.py` |
-| `signoff/` | `helda.limits.toml` (locked), `helda.toml` (cells, benches and project rows) and `pending` |
-| `doc/` | design review findings, design notes and plots |
+| `signoff/` | `helda.toml` and `slice.toml` with their locked limits, and `pending` |
+| `tests/` | pytest, its cases, and the planted faults in `tests/faults/` |
+| `doc/` | design review findings, design notes, benches, crossed corners and plots |
+
+The planted faults are patches that `signoff` applies to a copy of the project. In
+`signoff/helda.toml` the sense amplifier's input pair is written at a quarter of its width, which
+must fail `sense_offset_sigma`, and in `signoff/slice.toml` the tail device of the sense amplifier
+is drawn without drain contacts, which must fail LVS. Both are caught.
 
 ## Simulation cost
 
-The whole macro with its control holds about 4,600 transistors (1,490 in the control). Figures
-from the same sign-off run on 8 cores, with up to eight ngspice runs sharing the machine, so the
-CPU times vary with the load while the iteration counts do not:
+The whole macro with its control holds about 4,600 transistors (1,490 in the control). The whole
+`.ci/run` of commit f36d95b took 303.6 CPU-minutes (302.5 user and 1.1 system) and 48.8 minutes
+of wall time on 8 cores. The plan's limit for the sign-off run is 200 CPU-minutes, so it is over
+by half, and on a 2-core machine CI would need about 150 minutes, past its 120-minute limit. The
+table gives each ngspice run's CPU time as `helda/cpuwatch.py` sampled it during that run, while
+two crossed-corner runs and a few comparison runs shared the machine (load 8 to 15 on 8 cores), so
+the times read higher than on an idle machine.
 
-| Run | CPU time | Newton iterations | Per clocked cycle |
+| Bench | Runs | CPU-minutes | CPU a run |
 |---|---|---|---|
-| access, tt at 1.08 V, 128.5 ns with 8 clocked cycles and a stopped clock | 139 s operating point, 497 s transient | 5,833 transient | about 60 s and 730 iterations |
-| pattern, tt at 0.9 V, 456 ns with 36 cycles | 142 s operating point, 1,954 s transient | 26,382 transient | about 54 s and 733 iterations |
+| pattern, 456 ns, 36 cycles, five corners at 0.9 V | 5 | 112.8 | 22.6 min |
+| margin, 60 mismatch samples at ss and ff, 0.9 V | 60 | 95.4 | 95 s |
+| access, 128.5 ns, 8 clocked cycles, five corners at their own supply and at 1.08 V | 10 | 58.5 | 5.9 min |
+| sense, 30 samples at tt and ss, 0.9 V | 60 | 10.8 | 11 s |
+| sense with the planted fault | 60 | 10.3 | 10 s |
+| power, tt | 1 | 6.5 | 6.5 min |
+| leakage, ff, two copies of the macro | 1 | 2.7 | 2.7 min |
+| slice row, extracted slice, three corners | 3 | 0.4 | 9 s |
+| wtrip, 30 samples at ss, extracted cell | 30 | under 0.1 | under 2 s |
+| DRC, LVS, extraction, synthesis, pytest and measurement, outside ngspice | | about 6 | |
 
-The whole CI run (`.ci/run`, with `make check` and the full `signoff run`) took 70 minutes of
-wall time and 447 CPU-minutes on 8 cores. The plan budgets 60 minutes, so the CI time is over
-its budget and under the 120-minute limit.
+The first cut's run took 447 CPU-minutes without the extracted slice and the faults. KLU and the
+operating point guesses halved each whole-macro run, the guesses by removing the dynamic gmin
+stepping (about 86 s a run at tt), the 1 ns maximum step saved another 10 % of the iterations, and the offset search of
+the margin bench now ends at the first falling clock edge. The rest is the cost of the rows
+themselves: the whole-macro benches hold the whole array and control for every clocked cycle
+that the rows name, at about 57 ms of CPU a Newton iteration and 4 iterations a time point, and
+pattern and access alone take 171 CPU-minutes. Note that `signoff` runs the access bench twice at
+ss and sf, once for the corner's own supply and once for `read_access` at 1.08 V, which is the
+same supply. The 200-minute budget is not reached without cutting cycles, corners or samples,
+so it stands in `signoff/pending` as `cpu_budget`.
 
 ## Status
 
-This is the first cut: every block is in transistors and the whole register file with its
-control writes and reads back both data values and a write-through at every corner. Corners
-with mismatch beyond the locked rows, the crossed corners, the drawn and extracted slice, the
-model, the control's own bench and flow, the planted faults and the datasheet come next, and
-each stands in `signoff/pending` until it is built. The mean differential at ISO is above the
-plan's 100 to 180 mV band (see `doc/design_notes.rst`).
+Every block is in transistors, and column 0 with the reference column and the cell are drawn,
+DRC clean, LVS matched and simulated after extraction in every binding row, all of which are met
+at every corner. The crossed corners were run outside CI and none failed. The model, the control's
+own bench and flow, the planted faults of the model and the logic, and the datasheet come next,
+and each stands in `signoff/pending` until it is built, with the sign-off run's CPU budget.
