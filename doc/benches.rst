@@ -3,8 +3,12 @@ Benches
 
 Every bench is a plain ngspice deck under ``benches/`` that ``signoff`` runs at each corner and
 sample of its rows. The whole-macro decks and the margin deck are written by
-``helda/benchgen.py`` (``make benches``), and ``wtrip.sp``, ``sense.sp`` and ``slice.sp`` are
-written by hand. After each run of a deck with a ``post`` script, ``helda/measure.py`` reads the
+``helda/benchgen.py`` (``make benches``), and ``wtrip.sp``, ``sense.sp``, ``slice.sp``,
+``stack.sp`` and ``timing.sp`` are written by hand. The last two serve the crossed corners only.
+Each generated deck carries a ``.nodeset`` line for every node, copied from
+``benches/BENCH.nodeset``, which ``helda/nodesets.py`` solves from an earlier run of the deck
+(``make nodesets``). The guess only saves the operating point's gmin stepping, because the
+``.ic`` lines still set every cell and output latch. After each run of a deck with a ``post`` script, ``helda/measure.py`` reads the
 waveforms that the deck wrote with ``wrdata`` and prints the figures as ``name = value``.
 
 Decks
@@ -40,6 +44,15 @@ Decks
    * - sense
      - one sense amplifier, inputs from sources through 1 kohm
      - ``vos_mv``, ``t_resolve_ps``
+   * - slice
+     - the extracted slice alone, with fifteen dummy bitlines and sense amplifiers on REF
+     - ``ref_slope_ratio`` (``signoff/slice.toml``)
+   * - stack
+     - one cell's read stack, both stored values
+     - ``i_read_ua``, ``i_off_na`` (crossed corners)
+   * - timing
+     - control, timing, replica and both decoders with their wordline loads
+     - ``addr_gap_ps`` and the clock to SAE delay (crossed corners)
 
 Schedules
 ---------

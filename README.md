@@ -184,8 +184,8 @@ themselves: the whole-macro benches hold the whole array and control for every c
 that the rows name, at about 57 ms of CPU a Newton iteration and 4 iterations a time point, and
 pattern and access alone take 171 CPU-minutes. Note that `signoff` runs the access bench twice at
 ss and sf, once for the corner's own supply and once for `read_access` at 1.08 V, which is the
-same supply. The 200-minute budget is not reached without cutting cycles, corners or samples,
-so it stands in `signoff/pending` as `cpu_budget`.
+same supply. No further saving was found that keeps every cycle, corner and sample, so the
+200-minute budget stands in `signoff/pending` as `cpu_budget`.
 
 ## Status
 
