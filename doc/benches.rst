@@ -4,7 +4,7 @@ Benches
 Every bench is a plain ngspice deck under ``benches/`` that ``signoff`` runs at each corner and
 sample of its rows. The whole-macro decks and the margin deck are written by
 ``helda/benchgen.py`` (``make benches``), and ``wtrip.sp``, ``sense.sp``, ``slice.sp``,
-``stack.sp`` and ``timing.sp`` are written by hand. The last two serve the crossed corners only.
+``stack.sp`` and ``timing.sp`` are not generated. The last two serve the crossed corners only.
 Each generated deck carries a ``.nodeset`` line for every node, copied from
 ``benches/BENCH.nodeset``, which ``helda/nodesets.py`` solves from an earlier run of the deck
 (``make nodesets``). The guess only saves the operating point's gmin stepping, because the

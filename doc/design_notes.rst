@@ -165,7 +165,7 @@ Every whole-macro run started with a singular matrix at the first Newton step (t
 amplifiers' held gates and the stacked nodes have no DC path while every node sits at zero), so
 ngspice fell back to dynamic gmin stepping. With the cells and output latches held by ``.ic``
 that cost 86 s of analysis time at tt 1.2 V with KLU, against 13 s for the same netlist without
-initial conditions (one access deck, run to 0.5 ns by hand). Each deck now carries a
+initial conditions (one access deck, run to 0.5 ns outside signoff). Each deck now carries a
 ``.nodeset`` for every node, written by ``helda/nodesets.py`` from a solved operating point of
 the same deck as a share of the supply. The same run then converged in five Newton iterations
 and 11 s, with the cells and latches at their initial conditions. A stale guess only costs time,
@@ -286,3 +286,38 @@ also sit at REF's common mode at ISO (about 0.69 V at ss) rather than VDD - 0.1 
 pair has less overdrive and more gain over the latch, so the latch's own mismatch counts less,
 which fits the smaller sigma. The model should take its offset distribution from the margin
 bench, which holds the amplifier as it is used.
+
+Figures before and after extraction
+------------------------------------
+
+The first cut's sign-off run (``.ci/run`` of commit 7f24231) held every block as a schematic with
+the first wire estimates. The run of commit f36d95b held the extracted slice and cell, with the
+undrawn columns, replica and dummy lines at the extracted column's loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, first estimates
+     - Extracted slice
+   * - read_access at ss 1.08 V
+     - 3.08 ns
+     - 3.38 ns
+   * - read_margin_mv, mean less 5 sigma, worst of four
+     - 127 mV
+     - 99.9 mV (margin0 at ff)
+   * - margin0 at ss 0.9 V, mean and sigma
+     - 293 and 29.5 mV
+     - 291.6 and 32.1 mV
+   * - REF slope over a '0' bitline's, access bench
+     - 0.465 to 0.474
+     - 0.458 to 0.490
+   * - write_trip_mv
+     - 127 mV
+     - 110.6 mV (extracted cell)
+
+The margin at ff fell most. The drawn RBL carries 17.1 fF of wiring against the 10.7 fF first
+estimated, so a '0' line falls more slowly, and the load added to the replica restores only part
+of the differential at ISO (175 mV for a '0' at ff 0.9 V, against 291 mV at ss). The write trip
+fell on the QB side, where the drawn cell's junctions and wiring differ from the schematic's. No
+run separated these causes.

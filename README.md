@@ -184,8 +184,12 @@ themselves: the whole-macro benches hold the whole array and control for every c
 that the rows name, at about 57 ms of CPU a Newton iteration and 4 iterations a time point, and
 pattern and access alone take 171 CPU-minutes. Note that `signoff` runs the access bench twice at
 ss and sf, once for the corner's own supply and once for `read_access` at 1.08 V, which is the
-same supply. No further saving was found that keeps every cycle, corner and sample, so the
-200-minute budget stands in `signoff/pending` as `cpu_budget`.
+same supply. The access stimulus keeps its eight clocked cycles, one for each case it checks (a
+write before reset, the first read after it, both data values, a write-through, a read-disabled
+cycle after it, the array after it, an all-zero word and the last write), and the leakage bench
+keeps its 45 ns, because the VDDA current of its QB-high copy still falls by 0.2 % from the 20 to
+25 ns window to the 35 to 45 ns one (`signoff sim` of leakage at ff, extracted slice). No further saving was found that keeps every cycle, corner and sample, so the 200-minute
+budget stands in `signoff/pending` as `cpu_budget`.
 
 ## Status
 
