@@ -4,9 +4,6 @@ HELDA read margin: differential at isolation less the sense amplifier's own offs
 .include spice/helda_column.sp
 .include spice/helda_slice.sp
 
-* mode 0 reads the array, mode 1 drives both lines from sources
-.param mode=0 dv=0 vcm={vdd}
-
 * supplies
 VDDA vdda 0 {vdd}
 VDD vdd 0 {vdd}
@@ -130,11 +127,12 @@ XSD15 iso sae dbl15 ref dq15 vdd 0 helda_sense
 XLD15 dbl15 0 cparasitic c=22f
 CQD15 dq15 0 5f
 
-* line sources for the offset search, a gigaohm off the lines in a read
-VBLS bl_src 0 {vcm + dv / 2}
-RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e9}
-VREFS ref_src 0 {vcm - dv / 2}
-RREFS ref_src ref {mode > 0.5 ? 100 : 1e9}
+* line sources for the offset search, a gigaohm off the lines in a read and
+* 100 ohm in the search, set by alter so that no search run reloads the circuit
+VBLS bl_src 0 {vdd}
+RBLS bl_src rbl0 1e9
+VREFS ref_src 0 {vdd}
+RREFS ref_src ref 1e9
 
 * row 1 stores 1, every other row 0, so fifteen unselected cells leak on a '1' read
 .ic v(xs.xcol_xc0_q)=0 v(xs.xcol_xc1_q)={vdd} v(xs.xcol_xc2_q)=0 v(xs.xcol_xc3_q)=0 v(xs.xcol_xc4_q)=0 v(xs.xcol_xc5_q)=0 v(xs.xcol_xc6_q)=0 v(xs.xcol_xc7_q)=0 v(xs.xcol_xc8_q)=0 v(xs.xcol_xc9_q)=0 v(xs.xcol_xc10_q)=0 v(xs.xcol_xc11_q)=0 v(xs.xcol_xc12_q)=0 v(xs.xcol_xc13_q)=0 v(xs.xcol_xc14_q)=0 v(xs.xcol_xc15_q)=0
@@ -246,8 +244,9 @@ meas tran tiso1 when v(iso)=$half rise=1 from=13.5n
 meas tran ref0 find v(ref) at=$&tiso0
 meas tran ref1 find v(ref) at=$&tiso1
 let vcmv = (ref0 + ref1) / 2
-alterparam mode = 1
-alterparam vcm = $&vcmv
+set vcm = "$&vcmv"
+alter rbls = 100
+alter rrefs = 100
 
 * bisect on the latch's decision in the first read cycle
 set low = -0.04
@@ -257,8 +256,10 @@ set zeros = 0
 repeat 7
   let middle = ($low + $high) / 2
   set value = "$&middle"
-  alterparam dv = $value
-  reset
+  let vbl = $vcm + middle / 2
+  let vref = $vcm - middle / 2
+  alter vbls dc = $&vbl
+  alter vrefs dc = $&vref
   tran 20p 6.05n 0 100p
   meas tran tsearch when v(iso)=$half rise=1 from=1.0n
   meas tran held_bl find v(rbl0) at=$&tsearch

@@ -33,6 +33,9 @@ let ones = 0
 let zeros = 0
 let step = 0
 let vos_mv = 0
+let vcm = 0
+let v_bl = 0
+let v_ref = 0
 let half = 0
 let q_rise = -1
 let q_fall = -1
@@ -40,12 +43,16 @@ let t_rise = 0
 let t_fall = 0
 let t_resolve_ps = 0
 
-* Bisect the offset on dv, reading Q after the falling edge
+* Bisect the offset on dv, reading Q after the falling edge. The sources are set by alter,
+* so that no step reloads the circuit, from the common mode VDD - 0.1 V.
+let vcm = @vdd[dc] - 0.1
 while step < 12
   let dv_try = (dv_low + dv_high) / 2
-  alterparam dv = $&dv_try
-  reset
-  tran 5p 6.5n
+  let v_bl = vcm + dv_try / 2
+  let v_ref = vcm - dv_try / 2
+  alter vbl dc = $&v_bl
+  alter vref dc = $&v_ref
+  tran 5p 6.5n 0 50p
   let vdd_v = v(vdd)[0]
   let q_end = v(q)[length(v(q)) - 1]
   if q_end > 0.8 * vdd_v

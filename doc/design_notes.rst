@@ -181,6 +181,26 @@ Sense amplifier bench at a 5 ps maximum step
 so each of its fourteen transients took more than 1,300 points. With a 50 ps maximum step one
 sample at tt 0.9 V took 3.8 s instead of 10.3 s, gave the same offset (4.263 mV) and a resolve
 time of 937 ps against 950 ps. The resolve time is printed for the datasheet and gates nothing.
+The deck first took the 50 ps step in its two resolve transients only, and its twelve bisection
+steps still ran at 5 ps, each after ``alterparam`` and ``reset``, which reload the whole circuit.
+The bisection now sets its two line sources with ``alter`` and runs at the same 50 ps step.
+Three samples at ss 0.9 V (``signoff sim ... sense --corner ss --samples 3 --at vdd=0.9``,
+before and after) gave offsets of 2.798, -3.794 and 3.325 mV against 2.769, -3.765 and 3.354 mV,
+within one bisection step of 0.029 mV, the same resolve times, and 1.9 to 2.5 s of ngspice's
+elapsed time a sample against 6.5 to 9.2 s.
+
+Offset search reloading the circuit
+-----------------------------------
+
+The margin bench's offset search changed the line sources with ``alterparam`` and ``reset``,
+and ngspice answers every ``reset`` by reloading the circuit ("Reset re-loads circuit"): 2.5 s of
+subcircuit and parameter expansion and 1.6 s of parsing at ss 0.9 V, seven times a sample, against
+about 3 s for each search transient. The two line resistors and sources are now plain values
+that the search sets with ``alter``, which changes them in the loaded circuit. Each ``tran``
+still starts from its own operating point with the deck's initial conditions. Two samples at
+ss -20 C 0.9 V (``signoff sim ... margin --corner ss --samples 2 --at vdd=0.9``, extracted slice)
+gave offsets of 3.2606 and 6.6781 mV before and 3.2601 and 6.6781 mV after, the same margins within
+0.001 mV, and 39 to 43 s of ngspice's elapsed time a sample against 62 to 65 s.
 
 Bench switch between the timing and the read decoder
 ----------------------------------------------------
@@ -271,6 +291,66 @@ Bit errors are equal, access times agree to the last printed digit and margins w
 The whole-macro decks' maximum step then went from 0.25 to 1 ns, which at tt cut the transient
 iterations from 5,944 to 5,334 and gave 1.966 and 2.4801 ns, the same REF slope within 0.0001
 and no bit error.
+
+Truncation tolerances tried for the sign-off cost
+-------------------------------------------------
+
+With the matrix solver and the operating point settled, 92 % of a whole-macro run is device
+evaluation (228 of 248 s of analysis for access at tt 1.2 V), at 4.4 Newton iterations a time
+point, and a fifth of the time points are rejected. Each option below was added to the sign-off
+options in a copy of one signoff run's deck and run by hand on the same machine (access at tt
+1.2 V, run of ``signoff sim ... access --corner tt``, extracted slice):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added option
+     - CPU s
+     - Iterations, accepted and rejected points
+     - Access, address gap, REF slope
+   * - none
+     - 237
+     - 5,495, 992, 264
+     - 2.1042 ns, 324 ps, 0.4724
+   * - ``abstol=1e-10 vntol=1e-5``
+     - 241
+     - 5,385, 991, 264
+     - 2.1042 ns, 324 ps, 0.4724
+   * - ``itl4=40``
+     - 221
+     - 5,495, 992, 264
+     - the same as none
+   * - ``maxord=3``
+     - 245
+     - 5,495, 992, 264
+     - the same as none
+   * - ``trtol=10``
+     - 231
+     - 5,018, 889, 221
+     - 2.0861 ns, 312 ps, 0.4724
+   * - ``trtol=15``
+     - 205
+     - 4,567, 761, 162
+     - 2.1009 ns, 319 ps, 0.4734
+   * - ``trtol=25``
+     - 189
+     - 4,237, 639, 90
+     - 2.0929 ns, 298 ps, 0.4815
+   * - ``chgtol=1e-13``
+     - 164
+     - 4,080, 577, 75
+     - 2.0830 ns, 204 ps, 0.4727
+
+The rejected points are truncation rejections, since a larger Newton limit leaves every count as
+it is, and a run with the trapezoidal method had not finished after six minutes, against four
+for gear, and was stopped. CPU seconds
+of the same run vary by about 7 % from run to run on this machine. ``chgtol=1e-13`` moves the
+address gap by 120 ps, so the charge tolerance sets the accuracy of that row. ``trtol=15`` was the
+one candidate: on the pattern at tt 0.9 V it took 738 CPU seconds against 910, with no bit error
+and access 4.365 against 4.348 ns. At ss 1.08 V it moved the REF slope from 0.4576 to 0.4550,
+towards its lower limit of 0.45, and on two margin samples each at ss and ff 0.9 V it moved every
+margin by 1.2 to 2.8 mV, past the 1 mV that an option change may move a margin. The sign-off
+options stay ``method=gear reltol=1e-3 klu``.
 
 In-situ offset against the lone sense amplifier
 -----------------------------------------------

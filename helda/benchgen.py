@@ -383,9 +383,7 @@ def margin_deck():
 
     lines = ["HELDA read margin: differential at isolation less the sense amplifier's own offset", GENERATED]
     lines += [f".include spice/{name}.sp" for name in ("helda_refcolumn", "helda_column", "helda_slice")]
-    lines += ["", "* mode 0 reads the array, mode 1 drives both lines from sources",
-              ".param mode=0 dv=0 vcm={vdd}", "",
-              "* supplies", "VDDA vdda 0 {vdd}", "VDD vdd 0 {vdd}", "",
+    lines += ["", "* supplies", "VDDA vdda 0 {vdd}", "VDD vdd 0 {vdd}", "",
               "* clock and the control's outputs through the source resistance"]
     lines += clock_source(edges, end)
     lines += stimulus.source("go", "go")
@@ -409,9 +407,10 @@ def margin_deck():
                   f"XSD{k} iso sae dbl{k} ref dq{k} vdd 0 helda_sense",
                   f"XLD{k} dbl{k} 0 cparasitic c=22f",
                   f"CQD{k} dq{k} 0 5f"]
-    lines += ["", "* line sources for the offset search, a gigaohm off the lines in a read",
-              "VBLS bl_src 0 {vcm + dv / 2}", "RBLS bl_src rbl0 {mode > 0.5 ? 100 : 1e9}",
-              "VREFS ref_src 0 {vcm - dv / 2}", "RREFS ref_src ref {mode > 0.5 ? 100 : 1e9}", "",
+    lines += ["", "* line sources for the offset search, a gigaohm off the lines in a read and",
+              "* 100 ohm in the search, set by alter so that no search run reloads the circuit",
+              "VBLS bl_src 0 {vdd}", "RBLS bl_src rbl0 1e9",
+              "VREFS ref_src 0 {vdd}", "RREFS ref_src ref 1e9", "",
               "* row 1 stores 1, every other row 0, so fifteen unselected cells leak on a '1' read"]
     lines.append(".ic " + " ".join(f"v({cell})={'{vdd}' if r == 1 else '0'}" for r, cell in enumerate(cells)))
     sense = [slice_node("xs", "xcol.xsa.")] + [f"xsd{k}." for k in range(1, BITS)]
@@ -443,8 +442,9 @@ def margin_deck():
               "meas tran ref0 find v(ref) at=$&tiso0",
               "meas tran ref1 find v(ref) at=$&tiso1",
               "let vcmv = (ref0 + ref1) / 2",
-              "alterparam mode = 1",
-              "alterparam vcm = $&vcmv", "",
+              "set vcm = \"$&vcmv\"",
+              "alter rbls = 100",
+              "alter rrefs = 100", "",
               "* bisect on the latch's decision in the first read cycle",
               "set low = -0.04",
               "set high = 0.04",
@@ -453,8 +453,10 @@ def margin_deck():
               "repeat 7",
               "  let middle = ($low + $high) / 2",
               "  set value = \"$&middle\"",
-              "  alterparam dv = $value",
-              "  reset",
+              "  let vbl = $vcm + middle / 2",
+              "  let vref = $vcm - middle / 2",
+              "  alter vbls dc = $&vbl",
+              "  alter vrefs dc = $&vref",
               f"  tran 20p {search + 0.05:.2f}n 0 100p",
               f"  meas tran tsearch when v(iso)=$half rise=1 from={edges[0]}n",
               "  meas tran held_bl find v(rbl0) at=$&tsearch",
