@@ -9,7 +9,7 @@ SETUP_STAMP := build/setup.stamp
 
 # run the access bench at tt, reporting each of its two runs as it finishes
 all: setup ctrl layout benches
-	@echo "make: signoff sim of the access bench at tt, two whole-macro runs of about 6 minutes each on one core"
+	@echo "make: signoff sim of the access bench at tt, two whole-macro runs of about 4 minutes each on one core"
 	@$(PYTHON) -m helda.progress build/signoff/helda.sim.access & watcher=$$!; \
 	$(SIGNOFF) sim signoff/helda.toml access --corner tt; status=$$?; \
 	kill $$watcher; exit $$status
@@ -42,7 +42,7 @@ test: setup
 
 # run every configuration, reporting each simulation as it finishes
 signoff: setup ctrl layout benches
-	@echo "make: signoff run of every configuration, about 300 CPU-minutes in all, 50 minutes on 8 cores (README)"
+	@echo "make: signoff run of every configuration, about 175 CPU-minutes in all, 90 minutes on 2 cores (README)"
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(PYTHON) -m helda.progress build/signoff/$$(basename $$config .toml) & watcher=$$!; \

@@ -358,7 +358,8 @@ In-situ offset against the lone sense amplifier
 Over the thirty margin samples of the sign-off run at ss -20 C 0.9 V the in-situ offset has a
 mean of +0.39 mV and a sigma of 3.2 mV, against -1.7 mV and 4.18 mV for the lone amplifier of
 ``benches/sense.sp`` over thirty samples at the same corner (ff 85 C 0.9 V in situ: +0.67 mV and
-4.16 mV). The means differ by 2.1 mV, about twice their combined standard error. Two things
+4.16 mV). The run of commit b100587, with both searches set by ``alter``, gave the same in-situ
+figures and -1.71 mV and 4.20 mV for the lone amplifier. The means differ by 2.1 mV, about twice their combined standard error. Two things
 differ between the benches, and neither was separated by a run of its own. The amplifier in
 the margin bench is the extracted one, whose three cross-couplings cannot all be mirror images
 (one wire of each pair takes another track), while the lone bench holds the schematic. Its inputs

@@ -140,10 +140,13 @@ Findings
        CI's 120. The extracted slice and the faults add to it.
      - serious
      - KLU, an operating point guess in every deck (no dynamic gmin stepping), a 1 ns maximum
-       step in the whole-macro decks, a cheaper offset search and a 50 ps maximum step in the
-       sense amplifier bench. The rest is the cost of the rows themselves.
-     - README's cost table, from one whole sign-off run: 303.6 CPU-minutes against 447, still
-       over 200, which ``signoff/pending`` lists as ``cpu_budget``.
+       step in the whole-macro decks, offset searches that set their sources by ``alter``
+       instead of reloading the circuit, and a 50 ps maximum step in the sense amplifier bench.
+       Looser truncation tolerances were tried and not taken. The rest is the cost of the rows
+       themselves.
+     - README's cost table, from ``.ci/run`` of commit b100587 held to two cores: 175.5
+       CPU-minutes and 88.8 minutes of wall time. The run of commit f36d95b, on 8 loaded cores
+       before the searches used ``alter``, had read 303.6.
    * - C2
      - The in-situ offsets of two margin samples at ss 0.9 V were +7.8 and +11.6 mV against a
        lone amplifier mean of -1.7 mV, which would bias every margin and the model.

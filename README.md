@@ -38,7 +38,7 @@ Column 0 with the reference column (`helda_slice`) and the cell (`helda_cell`) a
 them (capacitance only), with the other fifteen columns, the replica, the decoders, the timing
 and the synthesised control as schematics whose wire loads are taken from the extracted column.
 The Source column names the netlist of the block that sets the figure. All figures come from one
-run of `.ci/run` on a clean clone of commit f36d95b (48.8 minutes on 8 cores), whose circuits and
+run of `.ci/run` on a clean clone of commit b100587 (88.8 minutes on two cores), whose circuits and
 benches are those of this version. It ended in `SIGNOFF OPEN` for `signoff/helda.toml`, because
 the rows of the parts not built yet stand in `signoff/pending`, and in `SIGNOFF PASS` for
 `signoff/slice.toml`.
@@ -56,15 +56,15 @@ the rows of the parts not built yet stand in `signoff/pending`, and in `SIGNOFF 
 | standby_leakage: VDDA, clock stopped, worse of two patterns | at most 2 uA | 1.70 uA (VDD 1.78 uA beside it) | ff 1.32 V 85 C | extracted slice |
 | model_agreement, model_vmin (stretch) | within 15 %, 0.85 V | not built | | |
 | address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 234 ps (at 0.9 V: 504 ps) | ff | schematic timing and decoders |
-| reference_slope (project row): REF fall over a '0' bitline's, whole macro | 0.45 to 0.55 | 0.458 to 0.490 | ss | extracted slice |
+| reference_slope (project row): REF fall over a '0' bitline's, whole macro | 0.45 to 0.55 | 0.458 to 0.484 (0.490 at fs 1.08 V) | ss | extracted slice |
 | reference_slope (slice row): the same on the slice alone, `benches/slice.sp` | 0.45 to 0.55 | 0.479 (ss), 0.499 (tt), 0.517 (ff) | ff | extracted slice |
-| sense_offset_sigma (project row), 30 samples at 0.9 V | at most 6 mV | 4.79 mV (ss: 4.18 mV) | tt | schematic amplifier |
+| sense_offset_sigma (project row), 30 samples at 0.9 V | at most 6 mV | 4.81 mV (ss: 4.20 mV) | tt | schematic amplifier |
 
 The margin bench holds the timing, replica, read decoder, the extracted slice and fifteen dummy
 bitlines, each with its own sense amplifier on REF. The margin is RBL minus REF as ISO crosses
 VDD/2, less the offset of the same amplifier, found by bisection on its own latch outputs with both
 lines driven from sources. Over the thirty samples at ss that in-situ offset has a mean of
-+0.39 mV and a sigma of 3.2 mV, against -1.7 mV and 4.18 mV for the lone amplifier
++0.39 mV and a sigma of 3.2 mV, against -1.7 mV and 4.20 mV for the lone amplifier
 (`doc/design_notes.rst`). The mean differential at ISO at 0.9 V is 291 mV for a '0' and 238 mV
 for a '1' at ss, and 175 and 172 mV at ff, above the plan's 100 to 180 mV band at ss.
 
@@ -156,45 +156,57 @@ is drawn without drain contacts, which must fail LVS. Both are caught.
 ## Simulation cost
 
 The whole macro with its control holds about 4,600 transistors (1,490 in the control). The whole
-`.ci/run` of commit f36d95b took 303.6 CPU-minutes (302.5 user and 1.1 system) and 48.8 minutes
-of wall time on 8 cores. The plan's limit for the sign-off run is 200 CPU-minutes, so it is over
-by half, and on a 2-core machine CI would need about 150 minutes, past its 120-minute limit. The
-table gives each ngspice run's CPU time as `helda/cpuwatch.py` sampled it during that run, while
-two crossed-corner runs and a few comparison runs shared the machine (load 8 to 15 on 8 cores), so
-the times read higher than on an idle machine.
+`.ci/run` of commit b100587, on a clean clone with an empty HOME and held to two cores of this
+8-core machine by `taskset -c 0,1` with nothing else running on them, took 175.5 CPU-minutes
+(174.8 user and 0.8 system, from `/usr/bin/time` over the whole of `.ci/run`) and 88.8 minutes
+of wall time. `signoff` takes its worker count from the cores a process may use, so it ran two
+simulations at a time, as on a 2-core machine. That is within the plan's 200 CPU-minutes and
+within 100 minutes on 2 cores. The table gives each bench's CPU time as `helda/cpuwatch.py`
+sampled it every two seconds during that run. The sense and wtrip runs last about two seconds and
+the sampling missed some of them, so their rows give the sum of ngspice's own elapsed time from
+each run's log instead, which for the longer runs agrees with the sampled CPU time within 1 %.
 
 | Bench | Runs | CPU-minutes | CPU a run |
 |---|---|---|---|
-| pattern, 456 ns, 36 cycles, five corners at 0.9 V | 5 | 112.8 | 22.6 min |
-| margin, 60 mismatch samples at ss and ff, 0.9 V | 60 | 95.4 | 95 s |
-| access, 128.5 ns, 8 clocked cycles, five corners at their own supply and at 1.08 V | 10 | 58.5 | 5.9 min |
-| sense, 30 samples at tt and ss, 0.9 V | 60 | 10.8 | 11 s |
-| sense with the planted fault | 60 | 10.3 | 10 s |
-| power, tt | 1 | 6.5 | 6.5 min |
-| leakage, ff, two copies of the macro | 1 | 2.7 | 2.7 min |
-| slice row, extracted slice, three corners | 3 | 0.4 | 9 s |
-| wtrip, 30 samples at ss, extracted cell | 30 | under 0.1 | under 2 s |
-| DRC, LVS, extraction, synthesis, pytest and measurement, outside ngspice | | about 6 | |
+| pattern, 456 ns, 36 cycles, five corners at 0.9 V | 5 | 78.9 | 15.8 min |
+| margin, 60 mismatch samples at ss and ff, 0.9 V | 60 | 48.7 | 49 s |
+| access, 128.5 ns, 8 clocked cycles, five corners at their own supply and at 1.08 V | 10 | 33.6 | 3.4 min |
+| power, tt | 1 | 5.2 | 5.2 min |
+| sense, 30 samples at tt and ss, 0.9 V, and the same with the planted fault (ngspice's log) | 120 | 4.0 | 2 s |
+| leakage, ff, two copies of the macro | 1 | 1.7 | 1.7 min |
+| slice row, extracted slice, three corners | 3 | 0.2 | 3 s |
+| wtrip, 30 samples at ss, extracted cell (ngspice's log) | 30 | 0.2 | under 1 s |
+| DRC, LVS, extraction, synthesis, pytest, measurement and `signoff` itself, outside ngspice | | about 3 | |
+
+CPU time depends on what else the machine runs. The run of commit f36d95b took 303.6
+CPU-minutes on all 8 cores while two crossed-corner runs and a few comparison runs shared the
+machine (load 8 to 15), and the access and pattern decks, which have not changed since, took 5.9
+and 22.6 CPU-minutes a run there against 3.4 and 15.8 here. A run on all 8 cores of a busy
+machine can therefore read well above 200 CPU-minutes while its wall time is short.
 
 The first cut's run took 447 CPU-minutes without the extracted slice and the faults. KLU and the
 operating point guesses halved each whole-macro run, the guesses by removing the dynamic gmin
-stepping (about 86 s a run at tt), the 1 ns maximum step saved another 10 % of the iterations, and the offset search of
-the margin bench now ends at the first falling clock edge. The rest is the cost of the rows
-themselves: the whole-macro benches hold the whole array and control for every clocked cycle
-that the rows name, at about 57 ms of CPU a Newton iteration and 4 iterations a time point, and
-pattern and access alone take 171 CPU-minutes. Note that `signoff` runs the access bench twice at
-ss and sf, once for the corner's own supply and once for `read_access` at 1.08 V, which is the
-same supply. The access stimulus keeps its eight clocked cycles, one for each case it checks (a
-write before reset, the first read after it, both data values, a write-through, a read-disabled
-cycle after it, the array after it, an all-zero word and the last write), and the leakage bench
-keeps its 45 ns, because the VDDA current of its QB-high copy still falls by 0.2 % from the 20 to
-25 ns window to the 35 to 45 ns one (`signoff sim` of leakage at ff, extracted slice). No further saving was found that keeps every cycle, corner and sample, so the 200-minute
-budget stands in `signoff/pending` as `cpu_budget`.
+stepping (about 86 s a run at tt), and the 1 ns maximum step saved another 10 % of the
+iterations. The offset searches of the margin and sense benches set their line sources with
+`alter` instead of reloading the circuit at every step, which took a third off each margin sample
+and about three quarters off each sense run (design notes). Looser truncation tolerances would have
+saved 14 to 19 % of a whole-macro run, but moved the margins by more than 1 mV and the REF slope
+at ss towards its lower limit, so they were not taken (design notes). The rest is the cost of the
+rows themselves: the whole-macro benches hold the whole array and control for every clocked cycle
+that the rows name, at about 41 ms of CPU a Newton iteration and 4.4 iterations a time point.
+Note that `signoff` runs the access bench twice at ss and sf, once for the corner's own supply
+and once for `read_access` at 1.08 V, which is the same supply. The access stimulus keeps its
+eight clocked cycles, one for each case it checks (a write before reset, the first read after
+it, both data values, a write-through, a read-disabled cycle after it, the array after it, an
+all-zero word and the last write), and the leakage bench keeps its 45 ns, because the VDDA
+current of its QB-high copy still falls by 0.2 % from the 20 to 25 ns window to the 35 to 45 ns
+one (`signoff sim` of leakage at ff, extracted slice).
 
 ## Status
 
 Every block is in transistors, and column 0 with the reference column and the cell are drawn,
 DRC clean, LVS matched and simulated after extraction in every binding row, all of which are met
-at every corner. The crossed corners were run outside CI and none failed. The model, the control's
-own bench and flow, the planted faults of the model and the logic, and the datasheet come next,
-and each stands in `signoff/pending` until it is built, with the sign-off run's CPU budget.
+at every corner. The crossed corners were run outside CI and none failed. The whole sign-off run
+fits the plan's 200 CPU-minutes and ran in 89 minutes on two cores. The model, the control's own
+bench and flow, the planted faults of the model and the logic, and the datasheet come next, and
+each stands in `signoff/pending` until it is built.
