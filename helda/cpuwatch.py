@@ -4,7 +4,8 @@
 #
 # Samples the user and system CPU time of every ngspice process whose deck lies under FOLDER,
 # every two seconds, and writes the last sample of each deck to OUT.csv until it is stopped.
-# A run is counted up to its last sample, so each figure is short by less than two seconds.
+# A run is counted up to its last sample, so each figure is short by less than two seconds, and
+# a run that ends before its first sample is not counted at all.
 
 import csv
 import os

@@ -18,6 +18,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from helda.ctrl_spice import join_continuations
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = Path("crossed/crossed.toml")
 PROJECT = Path("signoff/helda.toml")
@@ -199,13 +201,7 @@ def combined_digest(digests):
 
 
 def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return [" ".join(line.split()) for line in lines]
+    return [" ".join(line.split()) for line in join_continuations(text)]
 
 
 # signoff drops comments, includes and cell definitions, and joins continuations
@@ -677,12 +673,14 @@ def cell_rows(results, corner_table, limits):
     return rows
 
 
-def stack_rows(results, corner_table, limits):
+def figure_rows(results, bench, names, corner_table, limits):
+    """One row a run of a bench whose table gives plain figures, in the order of names."""
     rows = []
-    for result in ordered(results, "stack", corner_table):
+    for result in ordered(results, bench, corner_table):
         figures = result.get("figures", {})
-        rows.append([result["corner"], supply(result, corner_table), number(figures.get("i_read_ua")),
-                     number(figures.get("i_off_na")), verdict(result, limits), command_cell(result)])
+        rows.append([result["corner"], supply(result, corner_table)]
+                    + [number(figures.get(name)) for name in names]
+                    + [verdict(result, limits), command_cell(result)])
     return rows
 
 
@@ -698,16 +696,6 @@ def sense_rows(results, corner_table, limits):
     return rows
 
 
-def timing_rows(results, corner_table, limits):
-    rows = []
-    for result in ordered(results, "timing", corner_table):
-        figures = result.get("figures", {})
-        rows.append([result["corner"], supply(result, corner_table), number(figures.get("read_gap_ps")),
-                     number(figures.get("write_gap_ps")), number(figures.get("addr_gap_ps")),
-                     number(figures.get("t_clk_sae_ps")), verdict(result, limits), command_cell(result)])
-    return rows
-
-
 def margin_rows(results, corner_table, limits):
     rows = []
     for result in ordered(results, "margin", corner_table):
@@ -720,16 +708,6 @@ def margin_rows(results, corner_table, limits):
             item = stats.get(name)
             cells.append(number(item["mean"]) if item else "")
         rows.append(cells + [verdict(result, limits), command_cell(result)])
-    return rows
-
-
-def access_rows(results, corner_table, limits):
-    rows = []
-    for result in ordered(results, "access", corner_table):
-        figures = result.get("figures", {})
-        rows.append([result["corner"], supply(result, corner_table), number(figures.get("t_access_ns")),
-                     number(figures.get("bit_errors")), number(figures.get("addr_gap_ps")),
-                     verdict(result, limits), command_cell(result)])
     return rows
 
 
@@ -834,21 +812,24 @@ def write_doc(results, config, limits, notes):
              ["Corner", "Supply", "Q side", "QB side", "Result", "Command"], cell_rows(results, corner_table, limits),
              "wtrip"),
             ("Read stack", ["Corner", "Supply", "i_read_ua", "i_off_na", "Result", "Command"],
-             stack_rows(results, corner_table, limits), "stack")]),
+             figure_rows(results, "stack", ["i_read_ua", "i_off_na"], corner_table, limits), "stack")]),
         ("Sense amplifier", "sense", [
             ("Sense amplifier, 10 samples", ["Corner", "Supply", "vos_mv (mean / sigma)",
                                              "t_resolve_ps (mean / worst)", "Result", "Command"],
              sense_rows(results, corner_table, limits), "sense")]),
         ("Timing chain", "timing", [
             ("Timing chain", ["Corner", "Supply", "read_gap_ps", "write_gap_ps", "addr_gap_ps", "t_clk_sae_ps",
-                              "Result", "Command"], timing_rows(results, corner_table, limits), "timing")]),
+                              "Result", "Command"],
+             figure_rows(results, "timing", ["read_gap_ps", "write_gap_ps", "addr_gap_ps", "t_clk_sae_ps"],
+                         corner_table, limits), "timing")]),
         ("Read margin", "margin", [
             ("Read margin, 3 samples (mean, least to greatest, mV)",
              ["Corner", "Supply", "margin0_mv", "margin1_mv", "diff0_mv", "diff1_mv", "vos_mv", "Result", "Command"],
              margin_rows(results, corner_table, limits), "margin")]),
         ("Whole-macro access", "access", [
             ("Access", ["Corner", "Supply", "t_access_ns", "bit_errors", "addr_gap_ps", "Result", "Command"],
-             access_rows(results, corner_table, limits), "access")]),
+             figure_rows(results, "access", ["t_access_ns", "bit_errors", "addr_gap_ps"], corner_table, limits),
+             "access")]),
     ]
     for heading, block, tables in sections:
         lines += [heading, "-" * len(heading), "", text.get(block, "").strip(), ""]

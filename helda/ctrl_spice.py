@@ -29,17 +29,20 @@ def read_text(path, what):
         raise NetlistError(f"cannot read {what} {path}: {error}") from error
 
 
-def read_kit(path):
-    """Return each kit cell's pin order and transistor count."""
-    text = read_text(path, "kit SPICE")
-
-    # join continuation lines
+def join_continuations(text):
+    """Return the lines of a SPICE text with each '+' continuation joined to the line before."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def read_kit(path):
+    """Return each kit cell's pin order and transistor count."""
+    lines = join_continuations(read_text(path, "kit SPICE"))
 
     pins = {}
     transistors = {}
