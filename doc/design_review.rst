@@ -145,8 +145,9 @@ Findings
        Looser truncation tolerances were tried and not taken. The rest is the cost of the rows
        themselves.
      - README's cost table, from ``.ci/run`` of commit b100587 held to two cores: 175.5
-       CPU-minutes and 88.8 minutes of wall time. The run of commit f36d95b, on 8 loaded cores
-       before the searches used ``alter``, had read 303.6.
+       CPU-minutes and 88.8 minutes of wall time, and of commit 146173a the same way: 194.0
+       CPU-minutes and 98.1 minutes. The run of commit f36d95b, on 8 loaded cores before the
+       searches used ``alter``, had read 303.6.
    * - C2
      - The in-situ offsets of two margin samples at ss 0.9 V were +7.8 and +11.6 mV against a
        lone amplifier mean of -1.7 mV, which would bias every margin and the model.

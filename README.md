@@ -178,6 +178,13 @@ each run's log instead, which for the longer runs agrees with the sampled CPU ti
 | wtrip, 30 samples at ss, extracted cell (ngspice's log) | 30 | 0.2 | under 1 s |
 | DRC, LVS, extraction, synthesis, pytest, measurement and `signoff` itself, outside ngspice | | about 3 | |
 
+A second whole `.ci/run`, of commit 146173a, whose circuits, benches and configuration are those
+of b100587, ran the same way on the same two cores and gave the same figures in 194.0
+CPU-minutes (193.2 user and 0.8 system) and 98.1 minutes of wall time. Its pattern runs took 94.6
+CPU-minutes against 78.9 and its access runs 39.1 against 33.6, with the same iteration counts,
+so the machine itself ran slower during that run. Both runs are within the 200 CPU-minutes and
+the 100 minutes on 2 cores, the second one with little to spare.
+
 CPU time depends on what else the machine runs. The run of commit f36d95b took 303.6
 CPU-minutes on all 8 cores while two crossed-corner runs and a few comparison runs shared the
 machine (load 8 to 15), and the access and pattern decks, which have not changed since, took 5.9
@@ -207,6 +214,6 @@ one (`signoff sim` of leakage at ff, extracted slice).
 Every block is in transistors, and column 0 with the reference column and the cell are drawn,
 DRC clean, LVS matched and simulated after extraction in every binding row, all of which are met
 at every corner. The crossed corners were run outside CI and none failed. The whole sign-off run
-fits the plan's 200 CPU-minutes and ran in 89 minutes on two cores. The model, the control's own
+fits the plan's 200 CPU-minutes and ran in 89 and 98 minutes on two cores (two runs). The model, the control's own
 bench and flow, the planted faults of the model and the logic, and the datasheet come next, and
 each stands in `signoff/pending` until it is built.
