@@ -25,16 +25,20 @@ $(SETUP_STAMP): requirements.txt
 include mk/crossed.mk
 include mk/ctrl.mk
 include mk/layout.mk
+include mk/model.mk
 include mk/tables.mk
 
 benches:
 	$(PYTHON) -m helda.benchgen benches
 
-# solve each deck's operating point again from the runs of the last sign-off, after a netlist change
+# solve each deck's operating point again from the newer of the last sign-off's run and the last
+# `signoff sim` of that bench, after a netlist change
 NODESET_RUNS := access/tt pattern/tt_vdd_0.9 power/tt leakage/ff margin/ss_vdd_0.9_sample_1
 nodesets:
-	@set -e; for run in $(NODESET_RUNS); do \
-	  $(PYTHON) -m helda.nodesets $${run%%/*} build/signoff/helda/spec/$$run; done
+	@set -e; for run in $(NODESET_RUNS); do bench=$${run%%/*}; \
+	  folder=build/signoff/helda/spec/$$run; sim=build/signoff/helda.sim.$$bench/spec/$$run; \
+	  if [ $$sim/run.sp -nt $$folder/run.sp ]; then folder=$$sim; fi; \
+	  $(PYTHON) -m helda.nodesets $$bench $$folder; done
 	$(PYTHON) -m helda.benchgen benches
 
 test: setup

@@ -239,6 +239,8 @@ end
 * take the common mode of the search from REF at the two isolation instants
 let halfv = v(vdd)[0] / 2
 set half = "$&halfv"
+let clipv = 0.6 * v(vdd)[0]
+set clip = "$&clipv"
 meas tran tiso0 when v(iso)=$half rise=1 from=1.0n
 meas tran tiso1 when v(iso)=$half rise=1 from=13.5n
 meas tran ref0 find v(ref) at=$&tiso0
@@ -248,16 +250,18 @@ set vcm = "$&vcmv"
 alter rbls = 100
 alter rrefs = 100
 
-* bisect on the latch's decision in the first read cycle
-set low = -0.04
-set high = 0.04
+* search the first read cycle, keeping the state in variables because every
+* transient opens a new plot
+set dv = 0
+set tmeasure = 6.0e-9
+set runs = 0
 set ones = 0
 set zeros = 0
+set kept = 0
+set converged = 0
 repeat 7
-  let middle = ($low + $high) / 2
-  set value = "$&middle"
-  let vbl = $vcm + middle / 2
-  let vref = $vcm - middle / 2
+  let vbl = $vcm + ($dv) / 2
+  let vref = $vcm - ($dv) / 2
   alter vbls dc = $&vbl
   alter vrefs dc = $&vref
   tran 20p 6.05n 0 100p
@@ -265,16 +269,69 @@ repeat 7
   meas tran held_bl find v(rbl0) at=$&tsearch
   meas tran held_ref find v(ref) at=$&tsearch
   let held = held_bl - held_ref
-  meas tran set_end find v(xs.xcol_xsa_set_b) at=6.0n
-  meas tran reset_end find v(xs.xcol_xsa_reset_b) at=6.0n
-  if reset_end > set_end
-    set high = $value
-    set held_high = "$&held"
-    set ones = 1
-  else
-    set low = $value
-    set held_low = "$&held"
+  if $runs = 0
+    let imbalance_size = abs(v(xs.xcol_xsa_set_b) - v(xs.xcol_xsa_reset_b))
+    if vecmax(imbalance_size) > $clip
+      meas tran tclip when imbalance_size=$clip rise=1 from=1.0n
+      if tclip < 6.0e-9
+        set tmeasure = "$&tclip"
+      end
+    end
+  end
+  meas tran set_at find v(xs.xcol_xsa_set_b) at=$tmeasure
+  meas tran reset_at find v(xs.xcol_xsa_reset_b) at=$tmeasure
+  let imbalance = set_at - reset_at
+  let count = $runs + 1
+  set runs = "$&count"
+  echo "search: run $runs, dv $dv V, held $&held V, imbalance $&imbalance V at $tmeasure s"
+
+  * keep the nearest run on each side, halving the weight of a side kept twice
+  if imbalance > 0
+    set dv_zero = "$dv"
+    set imbalance_zero = "$&imbalance"
+    set held_zero = "$&held"
+    set weight_zero = "$&imbalance"
     set zeros = 1
+    if $kept = 1 and $ones = 1
+      let halved = ($weight_one) / 2
+      set weight_one = "$&halved"
+    end
+    set kept = 1
+  else
+    set dv_one = "$dv"
+    set imbalance_one = "$&imbalance"
+    set held_one = "$&held"
+    set weight_one = "$&imbalance"
+    set ones = 1
+    if $kept = 2 and $zeros = 1
+      let halved = ($weight_zero) / 2
+      set weight_zero = "$&halved"
+    end
+    set kept = 2
+  end
+
+  * step until the two sides are seen, then false position
+  if $ones = 1 and $zeros = 1
+    let dv_next = ($dv_one) - ($weight_one) * (($dv_zero) - ($dv_one)) / (($weight_zero) - ($weight_one))
+    let width = abs(($dv_zero) - ($dv_one))
+  else
+    let dv_next = ($dv) - 0.005
+    if imbalance > 0
+      let dv_next = ($dv) + 0.005
+    end
+    let width = 1
+  end
+  if dv_next > 0.04
+    let dv_next = 0.04
+  end
+  if dv_next < -0.04
+    let dv_next = -0.04
+  end
+  let step = abs(dv_next - ($dv))
+  set dv = "$&dv_next"
+  if width < 0.0002 or step < 2e-05
+    set converged = 1
+    break
   end
 end
 rusage all
@@ -283,7 +340,14 @@ if $ones = 0 or $zeros = 0
   echo "error: the latch did not decide both ways within dv = +-40 mV"
   quit 1
 end
-let vos = ($held_low + $held_high) / 2
+if $converged = 0
+  echo "error: the offset search did not converge in $runs runs"
+  quit 1
+end
+
+* interpolate the held differential at zero imbalance between the two sides
+let vos = ($held_one) + (($held_zero) - ($held_one)) * (0 - ($imbalance_one)) / (($imbalance_zero) - ($imbalance_one))
+echo "search: $runs runs"
 print vos > offset.txt
 .endc
 .end

@@ -202,6 +202,52 @@ ss -20 C 0.9 V (``signoff sim ... margin --corner ss --samples 2 --at vdd=0.9``,
 gave offsets of 3.2606 and 6.6781 mV before and 3.2601 and 6.6781 mV after, the same margins within
 0.001 mV, and 39 to 43 s of ngspice's elapsed time a sample against 62 to 65 s.
 
+Offset search by false position
+-------------------------------
+
+The bisection of the margin bench's offset search took seven search transients a sample, about
+15 s of its 43 s at ss 0.9 V. The search now runs false position on the latch's imbalance
+(``set_b`` less ``reset_b``): a first run at no input, a second 5 mV towards the other side,
+then false position with the Illinois halving until the two sides lie 0.2 mV apart or a step
+is shorter than 0.02 mV, seven runs at most. The first cut took the imbalance as the latch's
+common mode fell to VDD/2. At ss it agreed with the bisection, but at ff it differed by up to
+1.7 mV on thirty samples. A sweep of one ff sample in 0.5 mV steps showed why: 300 to 500 ps
+after SAE the imbalance still has the sign that the input pair gives it, and the latch pair's
+own mismatch turns it round about 700 ps after SAE. The imbalance is now taken as CLK falls,
+which is the bisection's own decision instant, or earlier at the instant that the first run's
+imbalance reached 0.6 VDD, because a fast corner has saturated the latch long before CLK falls.
+
+.. list-table:: Offset search against the bisection, thirty margin samples at 0.9 V (``signoff sim ... margin --samples 30 --at vdd=0.9``, extracted slice)
+   :header-rows: 1
+
+   * - Corner
+     - Bisection, mean and sigma
+     - False position, mean and sigma
+     - Largest difference
+     - Search runs
+     - Elapsed time a sample
+   * - ss -20 C
+     - +0.395 and 3.197 mV
+     - +0.450 and 3.171 mV
+     - 0.302 mV
+     - 3 or 4
+     - 43.1 s, now 33.8 s
+   * - ff 85 C
+     - +0.672 and 4.161 mV
+     - +0.662 and 4.145 mV
+     - 0.377 mV
+     - 4 to 7, mostly 6
+     - 55.0 s, now 51.5 s
+
+The margins' means and sigmas moved by less than 0.06 mV. The bisection's last interval is
+0.625 mV wide, so its offsets carry up to 0.31 mV of error. A finer bisection of twelve steps
+(0.02 mV) on eight ff samples, the ones with the largest differences among them, put the new
+search within 0.1 mV of it on every one and the old bisection 0.24 to 0.30 mV away. The samples
+ran on two cores of a machine that other simulations shared, so the elapsed times compare only
+within a corner. Most ff samples still take six runs, because their imbalance saturates a few
+millivolts from the offset, and the saving is about 10 s a sample at ss and 3 s at ff, less than
+the 14 to 19 CPU-minutes over sixty samples that the plan expected.
+
 Bench switch between the timing and the read decoder
 ----------------------------------------------------
 

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation only. Each finding
 below names the case that fails, how serious it is, the fix that the design carries, and the
-test or run that now covers it. A second review added cases S1 to S5, and a review of the first
-cut, which read every block and reran a few benches, added C1 to C7. Where the part that a fix
-needs is not built yet, the row says so, and the part stands in ``signoff/pending``.
+test or run that now covers it. A second review added cases S1 to S5, a review of the first
+cut, which read every block and reran a few benches, added C1 to C7, and a review of the plan's
+model, control logic, flow and budgets added T1 to T5. Where the part that a fix needs is not
+built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Findings
 --------
@@ -73,7 +74,9 @@ Findings
      - ``helda.measure`` fails any access or pattern run in which a cell holds less than VDD/2
        between Q and QB (``weak_cells``) or does not start from the pattern (``start_errors``),
        and the margin and leakage decks stop when their probed cells start wrong. The planted
-       copy of a deck without initial conditions is not built yet.
+       fault ``tests/faults/leakage_no_initial_conditions.patch`` removes the leakage deck's
+       ``.ic`` lines and the operating point guesses on its storage nodes, and must fail
+       ``standby_leakage``.
    * - R7
      - The whole macro with its control costs about 45 s of CPU a simulated cycle, so a
        37-cycle pattern run exceeds a 30-minute limit.
@@ -86,7 +89,9 @@ Findings
      - serious
      - The model must draw its sigmas from the same corner's mismatch sections, print them and
        fail on a zero.
-     - Not built yet (model bench).
+     - ``model`` prints every sigma that it uses and stops on a zero or a missing one, and its
+       distribution decks select the corner's ``_mismatch`` sections with a fixed seed
+       (pytest: a zero sigma fails).
    * - R9
      - The write trip as the lower of two sides understates the sigma, so a failing side can pass.
      - minor
@@ -98,7 +103,9 @@ Findings
      - minor
      - ``byp_q`` loads only in read cycles.
      - ``access`` has a write-through followed by a cycle with REN low and then a read of the
-       same row from the array. The Icarus bench is not built yet.
+       same row from the array. The Icarus bench ``logic`` runs sixteen such sequences and fails
+       an unknown RDATA in any cycle after the first read, and the planted fault that loads
+       ``byp_q`` in every cycle must fail it.
    * - S1
      - No binding row judges the extracted slice, so 20 % more line capacitance after
        extraction could move the margin below its limit unseen.
@@ -121,7 +128,8 @@ Findings
      - serious
      - The routed netlist with its clock tree replaces the synthesised one in the access and
        pattern decks once the flow is built. The address gap check already fails below 150 ps.
-     - Not built yet (flow).
+     - The flow bench (``flow``) and every whole-macro deck, which simulate the routed netlist with
+       its clock tree and each net's capacitance from the SPEF.
    * - S4
      - Asserting reset with the clock stopped low makes a GO edge that would release precharge
        with no clock edge to restore it.
@@ -184,3 +192,86 @@ Findings
      - The decoder's enable is RWLE itself. The offset search reads row 0 with both lines
        driven through 100 ohm and takes the differential on the lines as ISO closes.
      - ``margin``
+   * - T1
+     - vmin counts only the differential's spread. The end of the read (replica pair, sense
+       inverter, delay chain) is common to the whole macro, so a read that ends 5 sigma inside
+       the high phase fails about 3e-7 of macros on every read while the model reports 1e-9.
+     - serious
+     - The model gives the end of the read (sense instant, the latch's resolution at the margin
+       of a 6-sigma bit, the SR latch) its own sigma from the replica pair, the sense inverter
+       and the delay chain, and requires it 6 sigma inside the 5 ns high phase. ``vmin_v`` is the
+       lowest supply where both hold, and the bench prints which binds.
+     - ``model`` (``vmin_v``, ``vmin_timing_bound``); pytest of the model with a timing-bound case.
+   * - T2
+     - A reset in the high phase after a write cycle clears GO, WE, WA and D through separate
+       branches of the reset net while WWLE is open, so a row can take a mix of old and new data.
+     - serious
+     - RST_N is asserted only while CLK is low (pin table). The behavioural macro starts an
+       access only on a GO edge while CLK is high, spoils the rows whose write inputs move
+       under an open wordline, and the logic bench asserts reset only at random instants of
+       the low phase.
+     - ``logic`` (27 resets in the low phase; a reset in the high phase stops the bench);
+       ``access`` resets with the clock stopped low.
+   * - T3
+     - A behavioural macro that writes through hides the control's bypass, so a control with
+       ``byp_q`` stuck at 0 still passes.
+     - serious
+     - ``rtl/helda_macro_model.sv`` has no write-through: a read of the row being written returns
+       X, Q starts at X and holds through cycles without a read, and the bench counts an X in a
+       read cycle as a failure.
+     - ``logic``; the planted fault that loads ``byp_q`` in every cycle.
+   * - T4
+     - An output delay against the clock cannot see an address bit that reaches the macro after
+       GO, so an address in another clock-tree cluster behind a repair buffer passes the flow.
+     - serious
+     - The control's SDC makes each of RE, WE, RA, WA and D the reference of a hold check on GO
+       on one clock edge, with the 5 % derate late on the addresses and early on GO, so an
+       address that lags GO by more than 50 ps is negative slack. The plan's single value from
+       CLK, a maximum delay on the addresses and a minimum delay on GO, could not hold one number
+       between the slow corner's late addresses and the fast corner's early GO: with 0.9 ns the
+       flow put three delay cells on GO and the access time at tt 1.08 V rose from 2.65 to
+       4.52 ns. The 50 ps allowance comes from the macro, whose timing chain puts RWLE and WWLE
+       at least 234 ps after the last address bit at ff when both arrive together, against the
+       decoders' 150 ps.
+     - ``flow`` (``slack_slow_ns``, ``slack_fast_ns``); ``access`` and ``pattern`` judge the address
+       gap with the routed control.
+   * - T5
+     - The budgets did not close: 175 to 194 CPU-minutes measured plus up to 16 for the model,
+       logic and flow and about 4 for the routed control.
+     - serious
+     - The margin bench's offset search runs false position on the latch's imbalance (three to
+       seven transients for seven). The model's supply grid is coarse and uses block
+       simulations without searches, and the fine sweeps are ``make model-sweeps`` outside CI.
+     - README's cost table from one whole two-core run of the final commit.
+
+Repairs
+-------
+
+The same review found three faults in the project's own files.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The planted input-pair fault left the comment "1.9 um2 gives 2.8 mV Vt sigma" beside a
+       1.2 um device, so the patched copy claimed something false.
+     - minor
+     - The patched line gives its own area, 0.48 um2, a quarter of the 4.8 um device's.
+     - reading the patched copy
+   * - P2
+     - README's command table gave ``make check`` about 300 CPU-minutes while its cost section
+       gave 175 to 194.
+     - minor
+     - README gives one figure, from the final two-core run, in both places.
+     - README's cost table, written by ``helda/cost.py`` from that run's logs
+   * - P3
+     - Rows R6, R8, R10 and S3 said "not built yet" and named no test.
+     - minor
+     - Each now names the bench, test or planted fault that covers it.
+     - reading

@@ -17,6 +17,14 @@ GRID_NS = 0.25
 # the quiet parts of a cycle need no finer step, and it saved 10 % of the iterations
 MAX_STEP_NS = 1.0
 
+# margin bench's offset search
+SEARCH_RUNS = 7
+SEARCH_STEP_V = 0.005
+SEARCH_RANGE_V = 0.04
+SEARCH_CLIP = 0.6
+SEARCH_WIDTH_V = 2e-4
+SEARCH_TOLERANCE_V = 2e-5
+
 BITS = 16
 ROWS = 16
 ROOT = Path(__file__).resolve().parents[1]
@@ -368,7 +376,7 @@ def leakage_deck():
 
 def margin_deck():
     # Two read cycles of the slice under its own timing, then the offset of the same sense
-    # amplifier by bisection on the first cycle with both lines driven from sources.
+    # amplifier by a search on the first cycle with both lines driven from sources.
     edges = [1.0, 1.0 + PERIOD_NS]
     end = edges[-1] + HIGH_NS + 1.5
     go_delay = 0.4
@@ -417,10 +425,13 @@ def margin_deck():
     lines += [f".ic v({path}srq)=0 v({path}srqb)={{vdd}}" for path in sense]
 
     # The search ends as CLK falls, while SAE still holds the latch evaluating, and takes the
-    # latch's own decision from which of its outputs has fallen further. Reading Q instead
-    # counts a half-made decision as whatever the output latch held before, which biases the
-    # offset towards the latch's start state. The selected row and the reference stacks draw
-    # current through the sources, so the offset is the differential on the lines as ISO closes.
+    # latch's imbalance (set_b less reset_b) there, or at the instant that the first search
+    # run's imbalance reached 0.6 VDD where the latch regenerates faster. Near the offset that
+    # imbalance is close to linear in the input and has the sign of the decision as CLK falls,
+    # so false position takes three to six transients where bisection took seven. An earlier
+    # instant, before the latch pair has regenerated, misses part of the pair's own offset.
+    # The selected row and the reference stacks draw current through the sources, so the
+    # offset is the differential on the lines as ISO closes, interpolated at zero imbalance.
     search = edges[0] + HIGH_NS
     latch = slice_node("xs", "xcol.xsa.")
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
@@ -437,6 +448,8 @@ def margin_deck():
               "* take the common mode of the search from REF at the two isolation instants",
               "let halfv = v(vdd)[0] / 2",
               "set half = \"$&halfv\"",
+              f"let clipv = {SEARCH_CLIP} * v(vdd)[0]",
+              "set clip = \"$&clipv\"",
               f"meas tran tiso0 when v(iso)=$half rise=1 from={edges[0]}n",
               f"meas tran tiso1 when v(iso)=$half rise=1 from={edges[1]}n",
               "meas tran ref0 find v(ref) at=$&tiso0",
@@ -445,16 +458,18 @@ def margin_deck():
               "set vcm = \"$&vcmv\"",
               "alter rbls = 100",
               "alter rrefs = 100", "",
-              "* bisect on the latch's decision in the first read cycle",
-              "set low = -0.04",
-              "set high = 0.04",
+              "* search the first read cycle, keeping the state in variables because every",
+              "* transient opens a new plot",
+              "set dv = 0",
+              f"set tmeasure = {search}e-9",
+              "set runs = 0",
               "set ones = 0",
               "set zeros = 0",
-              "repeat 7",
-              "  let middle = ($low + $high) / 2",
-              "  set value = \"$&middle\"",
-              "  let vbl = $vcm + middle / 2",
-              "  let vref = $vcm - middle / 2",
+              "set kept = 0",
+              "set converged = 0",
+              f"repeat {SEARCH_RUNS}",
+              "  let vbl = $vcm + ($dv) / 2",
+              "  let vref = $vcm - ($dv) / 2",
               "  alter vbls dc = $&vbl",
               "  alter vrefs dc = $&vref",
               f"  tran 20p {search + 0.05:.2f}n 0 100p",
@@ -462,25 +477,85 @@ def margin_deck():
               "  meas tran held_bl find v(rbl0) at=$&tsearch",
               "  meas tran held_ref find v(ref) at=$&tsearch",
               "  let held = held_bl - held_ref",
-              f"  meas tran set_end find v({latch}set_b) at={search}n",
-              f"  meas tran reset_end find v({latch}reset_b) at={search}n",
-              "  if reset_end > set_end",
-              "    set high = $value",
-              "    set held_high = \"$&held\"",
-              "    set ones = 1",
-              "  else",
-              "    set low = $value",
-              "    set held_low = \"$&held\"",
+              "  if $runs = 0",
+              f"    let imbalance_size = abs(v({latch}set_b) - v({latch}reset_b))",
+              "    if vecmax(imbalance_size) > $clip",
+              f"      meas tran tclip when imbalance_size=$clip rise=1 from={edges[0]}n",
+              f"      if tclip < {search}e-9",
+              "        set tmeasure = \"$&tclip\"",
+              "      end",
+              "    end",
+              "  end",
+              f"  meas tran set_at find v({latch}set_b) at=$tmeasure",
+              f"  meas tran reset_at find v({latch}reset_b) at=$tmeasure",
+              "  let imbalance = set_at - reset_at",
+              "  let count = $runs + 1",
+              "  set runs = \"$&count\"",
+              "  echo \"search: run $runs, dv $dv V, held $&held V, imbalance $&imbalance V at $tmeasure s\"",
+              "",
+              "  * keep the nearest run on each side, halving the weight of a side kept twice",
+              "  if imbalance > 0",
+              "    set dv_zero = \"$dv\"",
+              "    set imbalance_zero = \"$&imbalance\"",
+              "    set held_zero = \"$&held\"",
+              "    set weight_zero = \"$&imbalance\"",
               "    set zeros = 1",
+              "    if $kept = 1 and $ones = 1",
+              "      let halved = ($weight_one) / 2",
+              "      set weight_one = \"$&halved\"",
+              "    end",
+              "    set kept = 1",
+              "  else",
+              "    set dv_one = \"$dv\"",
+              "    set imbalance_one = \"$&imbalance\"",
+              "    set held_one = \"$&held\"",
+              "    set weight_one = \"$&imbalance\"",
+              "    set ones = 1",
+              "    if $kept = 2 and $zeros = 1",
+              "      let halved = ($weight_zero) / 2",
+              "      set weight_zero = \"$&halved\"",
+              "    end",
+              "    set kept = 2",
+              "  end",
+              "",
+              "  * step until the two sides are seen, then false position",
+              "  if $ones = 1 and $zeros = 1",
+              "    let dv_next = ($dv_one) - ($weight_one) * (($dv_zero) - ($dv_one)) / (($weight_zero) - ($weight_one))",
+              "    let width = abs(($dv_zero) - ($dv_one))",
+              "  else",
+              f"    let dv_next = ($dv) - {SEARCH_STEP_V}",
+              "    if imbalance > 0",
+              f"      let dv_next = ($dv) + {SEARCH_STEP_V}",
+              "    end",
+              "    let width = 1",
+              "  end",
+              f"  if dv_next > {SEARCH_RANGE_V}",
+              f"    let dv_next = {SEARCH_RANGE_V}",
+              "  end",
+              f"  if dv_next < -{SEARCH_RANGE_V}",
+              f"    let dv_next = -{SEARCH_RANGE_V}",
+              "  end",
+              "  let step = abs(dv_next - ($dv))",
+              "  set dv = \"$&dv_next\"",
+              f"  if width < {SEARCH_WIDTH_V} or step < {SEARCH_TOLERANCE_V}",
+              "    set converged = 1",
+              "    break",
               "  end",
               "end",
               "rusage all",
               "* A latch that never flipped within the search range has no offset to report.",
               "if $ones = 0 or $zeros = 0",
-              "  echo \"error: the latch did not decide both ways within dv = +-40 mV\"",
+              f"  echo \"error: the latch did not decide both ways within dv = +-{SEARCH_RANGE_V * 1e3:.0f} mV\"",
               "  quit 1",
               "end",
-              "let vos = ($held_low + $held_high) / 2",
+              "if $converged = 0",
+              "  echo \"error: the offset search did not converge in $runs runs\"",
+              "  quit 1",
+              "end",
+              "",
+              "* interpolate the held differential at zero imbalance between the two sides",
+              "let vos = ($held_one) + (($held_zero) - ($held_one)) * (0 - ($imbalance_one)) / (($imbalance_zero) - ($imbalance_one))",
+              "echo \"search: $runs runs\"",
               "print vos > offset.txt",
               ".endc", ".end"]
     schedule = {

@@ -11,6 +11,8 @@ SUPPLY = {"VDD": "VDDL", "VSS": "VSS"}
 CONSTANT = {"0": "VSS", "1": "VDDL"}
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_SPICE = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+PHYSICAL = re.compile(r"^sg13g2_(fill|decap|tap)")
+CAP_UNITS = {"PF": 1e-12, "FF": 1e-15, "NF": 1e-9}
 
 
 class NetlistError(Exception):
@@ -95,7 +97,66 @@ def read_netlist(path, top=None):
     for key in ("ports", "cells"):
         if not isinstance(module.get(key), dict):
             raise NetlistError(f"module {top} in {path} has no {key}")
-    return top, module
+
+    # output pins of the kit cells, from their black boxes where the netlist holds them
+    outputs = {}
+    for name, cell in modules.items():
+        if isinstance(cell.get("ports"), dict):
+            outputs[name] = {pin for pin, entry in cell["ports"].items()
+                             if isinstance(entry, dict) and entry.get("direction") == "output"}
+    return top, module, outputs
+
+
+def read_spef(path):
+    """Return each net's total capacitance in farads, by the net's name in the SPEF."""
+    lines = read_text(path, "SPEF").splitlines()
+
+    unit = None
+    names = {}
+    caps = {}
+    ends = 0
+    in_map = False
+    for number, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0].startswith("//"):
+            continue
+        if words[0] == "*C_UNIT":
+            if len(words) != 3 or words[2].upper() not in CAP_UNITS:
+                raise NetlistError(f"{path}:{number}: cannot read the capacitance unit: {line.strip()}")
+            try:
+                unit = float(words[1]) * CAP_UNITS[words[2].upper()]
+            except ValueError as error:
+                raise NetlistError(f"{path}:{number}: cannot read the capacitance unit: {line.strip()}") from error
+        elif words[0] == "*NAME_MAP":
+            in_map = True
+        elif in_map and re.fullmatch(r"\*\d+", words[0]) and len(words) == 2:
+            names[words[0]] = words[1]
+        elif words[0] == "*D_NET":
+            in_map = False
+            if unit is None:
+                raise NetlistError(f"{path}:{number}: net before the capacitance unit")
+            if len(words) != 3:
+                raise NetlistError(f"{path}:{number}: cannot read: {line.strip()}")
+            name = names.get(words[1], words[1])
+            if name.startswith("*"):
+                raise NetlistError(f"{path}:{number}: net {name} is not in the name map")
+            try:
+                value = float(words[2]) * unit
+            except ValueError as error:
+                raise NetlistError(f"{path}:{number}: cannot read the capacitance of {name}: {words[2]}") from error
+            if value < 0:
+                raise NetlistError(f"{path}:{number}: net {name} has a negative capacitance")
+            caps[re.sub(r"\\(.)", r"\1", name)] = value
+        elif words[0] == "*END":
+            ends += 1
+        elif re.match(r"\*[A-Z]", words[0]):
+            in_map = False
+
+    if not caps:
+        raise NetlistError(f"no *D_NET found in SPEF {path}")
+    if ends != len(caps):
+        raise NetlistError(f"SPEF {path} closes {ends} of its {len(caps)} nets, it may be cut short")
+    return caps
 
 
 def bit_names(name, entry):
@@ -160,13 +221,51 @@ def name_nets(top, module, port_order):
     return names, taken, pins
 
 
-def build(top, module, kit_pins, kit_transistors, port_order=None):
-    """Return the subcircuit text, the cell count by type and the transistor count."""
+def verilog_bits(module):
+    """Map each net's Verilog name (a bus bit as NAME[INDEX]) to its bit."""
+    bits = {}
+    for group in ("ports", "netnames"):
+        for name, entry in module.get(group, {}).items():
+            width = len(entry.get("bits", []))
+            for bit, node in bit_names(name, entry):
+                index = node[len(name):]
+                bits[f"{name}[{index}]" if width > 1 else name] = bit
+    return bits
+
+
+def wire_loads(module, caps, node_of):
+    """Return one cparasitic line for each net of the SPEF, and the total capacitance."""
+    bits = verilog_bits(module)
+    lines = []
+    total = 0.0
+    for number, (name, value) in enumerate(caps.items(), start=1):
+        if name in SUPPLY or name in SUPPLY.values():
+            continue
+        if name not in bits:
+            raise NetlistError(f"SPEF net {name} is not a net of the netlist")
+        node = node_of(bits[name])
+        if node is None or node in CONSTANT.values() or value == 0:
+            continue
+        lines.append(f"XW{number} {node} VSS cparasitic c={value * 1e15:.4g}f")
+        total += value
+    return lines, total
+
+
+def build(top, module, kit_pins, kit_transistors, port_order=None, caps=None, outputs=None):
+    """Return the subcircuit text, the cell count by type, the transistor count and the wire capacitance."""
     names, taken, pins = name_nets(top, module, order_ports(top, module["ports"], port_order))
 
     def node_of(bit):
         if bit in CONSTANT:
             return CONSTANT[bit]
+        if isinstance(bit, str) and bit.startswith("open_"):
+            if bit not in names:
+                node = bit
+                while node.lower() in taken:
+                    node += "_"
+                names[bit] = node
+                taken.add(node.lower())
+            return names[bit]
         if not isinstance(bit, int):
             return None
         if bit not in names:
@@ -184,6 +283,11 @@ def build(top, module, kit_pins, kit_transistors, port_order=None):
         if not isinstance(cell, dict):
             raise NetlistError(f"cell {cell_name} is not a JSON object")
         kind = cell.get("type", "")
+
+        # fill and decap cells only fill the rows, so they are left out
+        if PHYSICAL.match(kind):
+            counts["physical"] += 1
+            continue
         if kind not in kit_pins:
             raise NetlistError(f"cell {cell_name} is of type {kind}, which the kit SPICE does not hold")
         connections = cell.get("connections", {})
@@ -199,6 +303,10 @@ def build(top, module, kit_pins, kit_transistors, port_order=None):
                 continue
             bits = connections.get(pin)
             node = node_of(bits[0]) if isinstance(bits, list) and len(bits) == 1 else None
+
+            # the clock tree's dummy loads leave their outputs open
+            if node is None and bits is None and pin in (outputs or {}).get(kind, ()):
+                node = node_of(f"open_{clean(cell_name)}_{pin}")
             if node is None:
                 raise NetlistError(f"pin {pin} of cell {cell_name} ({kind}) is not connected")
             nodes.append(node)
@@ -212,9 +320,13 @@ def build(top, module, kit_pins, kit_transistors, port_order=None):
             header.append("+")
         header[-1] += " " + pin
 
-    text = "\n".join(header + instances + [f".ends {top}", ""])
+    # add each routed net's capacitance
+    loads, wire_total = wire_loads(module, caps, node_of) if caps is not None else ([], 0.0)
+
+    text = "\n".join(header + instances + loads + [f".ends {top}", ""])
+    skipped = counts.pop("physical", 0)
     transistors = sum(kit_transistors[kind] * count for kind, count in counts.items())
-    return text, counts, transistors
+    return text, counts, transistors, {"physical": skipped, "loads": len(loads), "wire_f": wire_total}
 
 
 def main(argv=None):
@@ -224,6 +336,7 @@ def main(argv=None):
     parser.add_argument("--kit", default=KIT_SPICE, help="kit standard-cell SPICE")
     parser.add_argument("--top", help="module to write (default: the top module)")
     parser.add_argument("--ports", help="port names in subcircuit order, separated by spaces")
+    parser.add_argument("--spef", help="SPEF of the routed netlist, whose net capacitances are added")
     args = parser.parse_args(argv)
 
     try:
@@ -232,9 +345,13 @@ def main(argv=None):
         report(f"{len(kit_pins)} kit cells")
 
         report(f"reading {args.netlist}")
-        top, module = read_netlist(args.netlist, args.top)
+        top, module, outputs = read_netlist(args.netlist, args.top)
         port_order = args.ports.split() if args.ports else None
-        text, counts, transistors = build(top, module, kit_pins, kit_transistors, port_order)
+        caps = None
+        if args.spef:
+            report(f"reading net capacitances from {args.spef}")
+            caps = read_spef(args.spef)
+        text, counts, transistors, extra = build(top, module, kit_pins, kit_transistors, port_order, caps, outputs)
     except NetlistError as error:
         print(f"ctrl_spice: error: {error}", file=sys.stderr)
         return 1
@@ -242,8 +359,13 @@ def main(argv=None):
     for kind, count in sorted(counts.items()):
         report(f"  {count:4d} {kind}")
     report(f"module {top}: {sum(counts.values())} cells, {transistors} transistors")
+    if extra["physical"]:
+        report(f"left out {extra['physical']} fill and decap cells")
+    if caps is not None:
+        report(f"{extra['loads']} net loads, {extra['wire_f'] * 1e15:.1f} fF of wiring in all")
 
-    title = f"* {top}: generated by helda/ctrl_spice.py from {args.netlist}, do not edit\n"
+    source = args.netlist + (f" and {args.spef}" if args.spef else "")
+    title = f"* {top}: generated by helda/ctrl_spice.py from {source}, do not edit\n"
     try:
         os.makedirs(os.path.dirname(os.path.abspath(args.output)), exist_ok=True)
         with open(args.output, "w", encoding="utf-8") as handle:

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SUPPLY = re.compile(r"^\.param\s+vdd\s*=\s*(\S+)", re.MULTILINE)
 INITIAL = re.compile(r"v\(([^)]+)\)\s*=")
 PER_LINE = 6
+CONTROL = ".xctrl."
 
 
 class NodesetError(Exception):
@@ -47,14 +48,23 @@ def read_raw(path):
     raise NodesetError(f"{path}: no values")
 
 
+def keep_guesses(line):
+    if not line.lower().startswith(".nodeset"):
+        return line
+    items = [item for item in line.split()[1:] if CONTROL not in item.lower()]
+    return ".nodeset " + " ".join(items) if items else ""
+
+
 def solve(run_folder):
     deck = (run_folder / "run.sp").read_text()
     supply = SUPPLY.search(deck)
     if supply is None:
         raise NodesetError(f"{run_folder}/run.sp has no .param vdd")
     vdd = float(supply.group(1))
-    # drop the guess of an earlier solve, whose nodes may be gone
-    deck = "\n".join(line for line in deck.splitlines() if not line.lower().startswith(".nodeset")) + "\n"
+    # keep the guess of an earlier solve, which spares the solve dynamic gmin stepping, but not
+    # inside the routed control, whose net names change with every flow run and whose guesses
+    # on a net that is gone stop ngspice with a syntax error
+    deck = "\n".join(keep_guesses(line) for line in deck.splitlines()) + "\n"
     control = deck.find("\n.control")
     if control < 0:
         raise NodesetError(f"{run_folder}/run.sp has no .control section")

@@ -117,3 +117,52 @@ def test_missing_kit_fails(tmp_path):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     assert "cannot read kit SPICE" in result.stderr
+
+
+@pytest.fixture
+def routed(tmp_path):
+    output = tmp_path / "ctrl_routed.sp"
+    result = run_writer(CASES / "ctrl_routed.json", output, "--ports", "CLK EN DIN DOUT FLAG",
+                        "--spef", str(CASES / "ctrl_routed.spef"))
+    assert result.returncode == 0, result.stderr
+    return result, output.read_text()
+
+
+def test_routed_wire_loads(routed):
+    result, text = routed
+    loads = {node: value.split("=")[1] for node, value in
+             ((line.split()[1], line.split()[4]) for line in text.splitlines() if " cparasitic " in line)}
+    assert loads == {"CLK": "8.764f", "DIN1": "2.5f", "state_0_": "1.234f", "net11": "4f"}
+    assert all(line.split()[2] == "VSS" for line in text.splitlines() if " cparasitic " in line)
+    assert "16.5 fF of wiring" in result.stdout
+
+
+def test_routed_cells(routed):
+    result, text = routed
+    kinds = [line.split()[-1] for line in text.splitlines() if line.startswith("X") and " cparasitic " not in line]
+    assert sorted(kinds) == sorted(list(SMALL_CELLS) + ["sg13g2_inv_1"])
+    assert "fill" not in text and "decap" not in text
+    assert "left out 2 fill and decap cells" in result.stdout
+
+    # the clock load's output is open, on a node of its own
+    load = [line.split() for line in text.splitlines() if line.startswith("X") and "open_clkload0_Y" in line]
+    assert load == [["X8", "open_clkload0_Y", "CLK", "VDDL", "VSS", "sg13g2_inv_1"]]
+
+
+def test_routed_port_order(routed):
+    _, text = routed
+    assert subckt_ports(text) == ("ctrl_small", ["CLK", "EN", "DIN1", "DIN0", "DOUT1", "DOUT0", "FLAG", "VDDL", "VSS"])
+
+
+@pytest.mark.parametrize("spef, message", [
+    ("ctrl_routed_cut.spef", "cut short"),
+    ("ctrl_routed_badcap.spef", "cannot read the capacitance of DIN[1]"),
+    ("ctrl_routed_unknown.spef", "net12 is not a net"),
+    ("ctrl_routed_missing.spef", "cannot read SPEF"),
+])
+def test_bad_spef_fails(tmp_path, spef, message):
+    output = tmp_path / "out.sp"
+    result = run_writer(CASES / "ctrl_routed.json", output, "--spef", str(CASES / spef))
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not output.exists()

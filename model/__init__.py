@@ -1,0 +1,1 @@
+# HELDA read model

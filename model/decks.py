@@ -1,0 +1,373 @@
+# Block decks of the model
+
+import os
+from pathlib import Path
+
+from helda import benchgen
+from model.equations import ModelError
+
+ROOT = Path(__file__).resolve().parents[1]
+ROWS = 16
+EDGE_PS = 100
+CLOCK_NS = 0.2
+STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+# the latch's input differentials for the resolve deck, in mV
+RESOLVE_MV = [0.3, 1, 3, 10, 30, 100]
+
+
+# the replica's sense inverter and the gates from it to ISO and SAE, as helda_timing holds them
+CHAIN = ["XIS", "XIB", "XID", "XSN", "XSD1", "XSD2", "XSD3"]
+CHAIN_PORTS = {"RBLR": "rblr", "PCHB": "pchb", "VDD": "vdd", "VSS": "0"}
+
+
+def chain(netlist_text, suffix, iso="iso", sae="sae"):
+    """Instance lines of the timing chain from RBLR to ISO and SAE, with nets renamed."""
+    body = subckt_body(netlist_text, "helda_timing")
+    found = {}
+    for line in body:
+        fields = line.split()
+        if fields and fields[0].upper() in CHAIN:
+            found[fields[0].upper()] = fields
+    missing = [name for name in CHAIN if name not in found]
+    if missing:
+        raise ModelError(f"helda_timing has no {', '.join(missing)}, so its sense chain cannot be copied")
+    ports = dict(CHAIN_PORTS, ISO=iso, SAE=sae)
+    lines = []
+    for name in CHAIN:
+        fields = found[name]
+        cell = next(k for k, field in enumerate(fields) if field.startswith("helda_timing_"))
+        nets = [ports.get(net.upper(), f"{net.lower()}{suffix}") for net in fields[1:cell]]
+        lines.append(" ".join([f"{name}{suffix}", *nets, *fields[cell:]]))
+    return lines
+
+
+def subckt_body(netlist_text, name):
+    lines = netlist_text.splitlines()
+    start = next((k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {name} ")), None)
+    if start is None:
+        raise ModelError(f"the netlist holds no {name}")
+    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
+    return lines[start + 1:end]
+
+
+def fmt(value):
+    return f"{value:.6g}"
+
+
+# The idle lines, latches and flop of these decks defeat ngspice's plain Newton solve of the
+# operating point, so the decks go straight to gmin stepping instead of first spending its
+# hundred iterations.
+STRAIGHT_TO_GMIN = [".options noopiter", ""]
+
+
+def common(title, includes, supply):
+    return [title, *includes, "", "* supplies", f"VDD vdd 0 {fmt(supply)}", f"VDDA vdda 0 {fmt(supply)}", ""]
+
+
+def stack_sweep(includes, netlist_text, supply):
+    lines = common(f"HELDA model: stack currents against the line voltage at {supply} V", includes, supply)
+    lines += [
+        "* every line follows x times the supply, through its own ammeter",
+        "VX x 0 0",
+        f"EL line 0 x 0 {fmt(supply)}", "",
+        "* cells held by their write port: stored 0 leaves QB high, so the stack conducts",
+        "VMON line n_on 0",
+        "XON vdd vdd 0 vdd n_on vdda 0 helda_cell",
+        "VMSEL1 line n_sel1 0",
+        "XSEL1 vdd vdd vdd 0 n_sel1 vdda 0 helda_cell",
+        "VMLEAK line n_leak 0",
+        "XLEAK vdd 0 0 vdd n_leak vdda 0 helda_cell",
+        "VMHOLD line n_hold 0",
+        "XHOLD vdd 0 vdd 0 n_hold vdda 0 helda_cell", "",
+        "* one reference row selected and one off",
+        "VMRON line n_ron 0",
+        "XRON vdd n_ron vdda 0 helda_refstack",
+        "VMROFF line n_roff 0",
+        "XROFF 0 n_roff vdda 0 helda_refstack", "",
+        "* replica with its wordline high and its precharge off",
+        "VMREP line n_rep 0",
+        "XREP vdd vdd n_rep vdd 0 helda_replica", "",
+        "* the timing block's sense chain with the line on RBLR, for its inverter's trip",
+        f"VPCHB pchb 0 {fmt(supply)}",
+        "ERB rblr 0 line 0 1",
+        *chain(netlist_text, "t"), "",
+        *STRAIGHT_TO_GMIN,
+        ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        "dc vx 0 1 0.01",
+        "wrdata stacks.txt v(line) i(vmon) i(vmsel1) i(vmleak) i(vmhold) i(vmron) i(vmroff) i(vmrep) v(tript)",
+        "rusage all",
+        ".endc", ".end"]
+    return lines
+
+
+STACK_COLUMNS = ["x", "line", "on", "sel1", "leak", "hold", "ref_on", "ref_off", "replica", "trip"]
+
+
+def capacitance(includes, netlist_text, supply, currents_ua, end_ns):
+    # Each line sees what it sees in the macro: column 0 and the reference column as drawn,
+    # fifteen more sense inputs on REF, the replica with the timing block's sense inverter.
+    # Each test current is the line's own read current, because the sense inputs behind the
+    # isolation devices follow a fast line only in part and would hide some of their charge.
+    rwl = " ".join("0" for _ in range(ROWS))
+    cells = [benchgen.slice_node("xs", f"xcol.xc{row}.q") for row in range(ROWS)]
+    current = currents_ua
+    lines = common(f"HELDA model: line capacitance from a known current at {supply} V", includes, supply)
+    lines += [
+        "* lines idle: wordlines low, precharge off, isolation open, sense amplifiers off",
+        f"VPCHB pchb 0 {fmt(supply)}", "VISO iso 0 0", "VSAE sae 0 0", "VD d 0 0", "",
+        "* column 0 and the reference column",
+        f"XS {rwl} {rwl} pchb iso sae ref d q0 rbl wbl wblb vdda vdd 0 helda_slice",
+        "CQ0 q0 0 5f",
+        "XWREF ref 0 cparasitic c=12f", "",
+        "* the other fifteen sense amplifiers on REF and their bitlines",
+        "XSD iso sae dbl ref dq vdd 0 helda_sense m=15",
+        "XPD pchb dbl vdda helda_precharge m=15",
+        "XLD dbl 0 cparasitic c=22f m=15",
+        "CQD dq 0 75f", "",
+        "* replica line and the timing block's sense inverter on it",
+        "XREP 0 pchb rblr vdd 0 helda_replica",
+        *chain(netlist_text, "t", "t_iso", "t_sae"), "",
+        "* known currents, on in 20 ps from 50 ps",
+        "* Each current fades below 50 mV so that a line that has swung stays above ground.",
+        *[f"B{line.upper()} {line} 0 I = {fmt(current[line] * 1e-6)} * tanh(max(v({line}), 0) / 0.02)"
+          " * min(max((time - 5e-11) / 2e-11, 0), 1)" for line in ("rbl", "ref", "rblr")], "",
+        "* lines precharged, row 1 stores 1 and every other row 0",
+        f".ic v(rbl)={fmt(supply)} v(ref)={fmt(supply)} v(rblr)={fmt(supply)} v(dbl)={fmt(supply)}",
+        ".ic " + " ".join(f"v({cell})={fmt(supply) if row == 1 else '0'}" for row, cell in enumerate(cells)),
+        "",
+        *STRAIGHT_TO_GMIN,
+        ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        "save v(rbl) v(ref) v(rblr)",
+        f"tran 5p {fmt(end_ns)}n 0 20p",
+        "wrdata caps.txt v(rbl) v(ref) v(rblr)",
+        "rusage all",
+        ".endc", ".end"]
+    return lines
+
+
+def spread_sweep(includes, supply, count, low):
+    # N instances of each block, each drawing its own mismatch
+    lines = common(f"HELDA model: mismatch of {count} instances of each block at {supply} V", includes, supply)
+    lines += ["VX x 0 0", f"EL line 0 x 0 {fmt(supply)}", ""]
+    saves = []
+    lines.append("* conducting cells, leaking cells, reference rows and replica pairs on the line")
+    for k in range(count):
+        lines += [f"VMON{k} line n_on{k} 0", f"XON{k} vdd vdd 0 vdd n_on{k} vdda 0 helda_cell",
+                  f"VMLEAK{k} line n_leak{k} 0", f"XLEAK{k} vdd 0 0 vdd n_leak{k} vdda 0 helda_cell",
+                  f"VMREF{k} line n_ref{k} 0", f"XREF{k} vdd n_ref{k} vdda 0 helda_refstack",
+                  f"VMPAIR{k} line n_pair{k} 0",
+                  f"XPA{k} vdd n_pair{k} vdd 0 helda_replica_stack",
+                  f"XPB{k} vdd n_pair{k} vdd 0 helda_replica_stack"]
+        saves += [f"i(vmon{k})", f"i(vmleak{k})", f"i(vmref{k})", f"i(vmpair{k})"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc vx {fmt(low)} 1 0.05",
+              "wrdata spread.txt v(line) " + " ".join(saves),
+              "rusage all", ".endc", ".end"]
+    return lines
+
+
+def rblr_source(supply, times_ns, volts, start_ns):
+    v = fmt(supply)
+    pwl = [f"0 {v}", f"{fmt(start_ns)}n {v}"]
+    pwl += [f"{fmt(start_ns + t)}n {fmt(level)}" for t, level in zip(times_ns[1:], volts[1:])]
+    return [f"VRB rblr_src 0 pwl({' '.join(pwl)})", "RRB rblr_src rblr 100"]
+
+
+def timing(includes, supply, rblr_times_ns, rblr_volts, v_cm, start_ns):
+    # The clock rises once and stays high, so that SAE is not cut off by its falling edge.
+    # RBLR follows the model's replica line from start_ns, once RWLR is high. Six of the
+    # sixteen sense amplifiers on ISO and SAE hold fixed differentials for the resolve time.
+    v = fmt(supply)
+    clock = CLOCK_NS
+    end = start_ns + rblr_times_ns[-1] + 2.5
+    lines = common(f"HELDA model: timing block at {supply} V, RBLR from the model",
+                   includes + [f".include {STDCELL}"], supply)
+    lines += [
+        "* clock through the source resistance",
+        f"VCLK clk_src 0 pwl(0 0 {clock}n 0 {fmt(clock + EDGE_PS / 1000)}n {v})",
+        "RCLK clk_src clk 1k", "",
+        "* GO toggle flop of the control",
+        f"VRST rst 0 {v}",
+        "XGO go clk god rst vdd 0 sg13g2_dfrbpq_1",
+        "XGI god go vdd 0 sg13g2_inv_1",
+        f"VRE re 0 {v}", "VWE we 0 0", "",
+        "* timing block, with the replica as its RWLR and PCHB load and RBLR from the model",
+        "XTIM go clk re we rblr pchb rwle rwlr wwle iso sae vdd 0 helda_timing",
+        "XREP rwlr pchb rblr_own vdd 0 helda_replica",
+        "XPL pchb pl vdda helda_precharge m=32",
+        *rblr_source(supply, rblr_times_ns, rblr_volts, start_ns), "",
+        "* sixteen sense amplifiers on ISO and SAE, BL above REF in the first six",
+        f"VCM cm_src 0 {fmt(v_cm)}", "RCM cm_src cm 100",
+        f"XSL iso sae cm cm slq vdd 0 helda_sense m={16 - len(RESOLVE_MV)}",
+        f"CSLQ slq 0 {5 * (16 - len(RESOLVE_MV))}f"]
+    saves = ["v(clk)", "v(go)", "v(pchb)", "v(rwlr)", "v(iso)", "v(sae)"]
+    ics = ["v(go)=0", "v(xsl.srq)=0", f"v(xsl.srqb)={v}"]
+    for k, mv in enumerate(RESOLVE_MV):
+        half = mv / 2000
+        lines += [f"VBL{k} bl_src{k} 0 {fmt(v_cm + half)}", f"RBL{k} bl_src{k} bl{k} 1k",
+                  f"VREF{k} ref_src{k} 0 {fmt(v_cm - half)}", f"RREF{k} ref_src{k} ref{k} 1k",
+                  f"XSA{k} iso sae bl{k} ref{k} q{k} vdd 0 helda_sense", f"CQ{k} q{k} 0 5f"]
+        saves += [f"v(xsa{k}.srqb)", f"v(xsa{k}.set_b)", f"v(xsa{k}.reset_b)"]
+        ics += [f"v(xsa{k}.srq)=0", f"v(xsa{k}.srqb)={v}"]
+    lines += [".ic " + " ".join(ics), "", *STRAIGHT_TO_GMIN,
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saves),
+              f"tran 5p {fmt(end)}n 0 100p",
+              "wrdata timing.txt " + " ".join(saves),
+              "rusage all", ".endc", ".end"]
+    return lines, saves
+
+
+def chains(includes, netlist_text, supply, count, rblr_times_ns, rblr_volts, v_cm, end_ns):
+    # Each instance is the sense chain with sixteen sense amplifiers on its ISO and SAE, both
+    # inputs at the REF common mode through 1k each. Only the first of the sixteen gives the
+    # offset, because the copies of an instance with m=15 draw their mismatch one by one and
+    # average it out.
+    v = fmt(supply)
+    lines = common(f"HELDA model: {count} sense chains and amplifiers with mismatch at {supply} V",
+                   includes, supply)
+    lines += [f"VPCHB pchb 0 {v}", *rblr_source(supply, rblr_times_ns, rblr_volts, 0.1),
+              f"VCM cm_src 0 {fmt(v_cm)}", ""]
+    saves = []
+    ics = []
+    for k in range(count):
+        lines += chain(netlist_text, f"c{k}", f"iso{k}", f"sae{k}")
+        lines += [f"RBL{k} cm_src bl{k} 1k", f"RREF{k} cm_src ref{k} 1k",
+                  f"XSA{k} iso{k} sae{k} bl{k} ref{k} q{k} vdd 0 helda_sense", f"CQ{k} q{k} 0 5f",
+                  f"RLD{k} cm_src ld{k} 66.7",
+                  f"XSL{k} iso{k} sae{k} ld{k} ld{k} lq{k} vdd 0 helda_sense m=15", f"CLQ{k} lq{k} 0 75f"]
+        saves += [f"v(iso{k})", f"v(sae{k})", f"v(xsa{k}.set_b)", f"v(xsa{k}.reset_b)"]
+        ics += [f"v(xsa{k}.srq)=0", f"v(xsa{k}.srqb)={v}", f"v(xsl{k}.srq)=0", f"v(xsl{k}.srqb)={v}"]
+    lines += [".ic " + " ".join(ics), "", *STRAIGHT_TO_GMIN,
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saves),
+              f"tran 5p {fmt(end_ns)}n 0 50p",
+              "wrdata chains.txt " + " ".join(saves),
+              "rusage all", ".endc", ".end"]
+    return lines, saves
+
+
+def edge_source(name, node, times_ns, volts):
+    points = " ".join(f"{fmt(t)}n {fmt(level)}" for t, level in zip(times_ns, volts))
+    return f"{name} {node} 0 pwl({points})"
+
+
+def steps(includes, netlist_text, supply, times_ns, waves, end_ns):
+    # Every line is held at the supply while PCHB and the wordlines take the timing deck's
+    # edges, so the charge that each source delivers beyond the stacks' DC current is the
+    # charge that the edges and the stack nodes take from the line.
+    v = fmt(supply)
+    rwl = " ".join(["0"] * (ROWS - 1) + ["rwl"])
+    wwl = " ".join("0" for _ in range(ROWS))
+    cells = [benchgen.slice_node("xs", f"xcol.xc{row}.q") for row in range(ROWS)]
+    lines = common(f"HELDA model: charge of the precharge, wordline and isolation edges at {supply} V",
+                   includes, supply)
+    lines += [
+        "* edges from the timing deck",
+        edge_source("VPCHB", "pchb", times_ns, waves["pchb"]),
+        edge_source("VRWL", "rwl", times_ns, waves["rwlr"]), "",
+        "* column 0 and the reference column, row 0 storing 0 and every other row 1",
+        f"VRBL hold 0 {v}",
+        "VMRBL hold rbl 0", "VMREF hold ref 0",
+        f"XS {rwl} {wwl} pchb 0 0 ref 0 q0 rbl wbl wblb vdda vdd 0 helda_slice",
+        "CQ0 q0 0 5f",
+        ".ic " + " ".join(f"v({cell})={'0' if row == 0 else v}" for row, cell in enumerate(cells)), "",
+        "* a selected cell storing 1 and the replica",
+        "VMSEL1 hold n_sel1 0",
+        "XSEL1 0 rwl 0 vdd n_sel1 vdda 0 helda_cell",
+        f".ic v(xsel1.q)={v}",
+        "VMRBLR hold rblr 0",
+        "XREP rwl pchb rblr vdd 0 helda_replica", ""]
+    saves = ["i(vmrbl)", "i(vmref)", "i(vmsel1)", "i(vmrblr)"]
+    lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saves),
+              f"tran 5p {fmt(end_ns)}n 0 50p",
+              "wrdata steps.txt " + " ".join(saves),
+              "rusage all", ".endc", ".end"]
+    return lines, saves
+
+
+def kicks(includes, supply, times_ns, iso, ramps, end_ns):
+    # Each line's sense input follows the line's own fall through the sense instant, once
+    # with ISO's edge and once with ISO held low; the difference in the charge that the
+    # input draws is what the isolation edge does to the line, its coupled charge and the
+    # load that the closing device takes off the line.
+    lines = common(f"HELDA model: ISO's charge on a falling sense input at {supply} V", includes, supply)
+    lines += ["* ISO from the timing deck", edge_source("VISO", "iso", times_ns, iso), ""]
+    saves = []
+    for name, (level_times, levels) in ramps.items():
+        lines.append(f"* {name.upper()}")
+        lines.append(edge_source(f"VL{name}", f"l{name}", level_times, levels))
+        for gate, suffix in (("iso", "e"), ("0", "h")):
+            node = f"{name}{suffix}"
+            lines += [f"VM{node} l{name} in{node} 0",
+                      f"XK{node} {gate} 0 in{node} l{name} q{node} vdd 0 helda_sense", f"CQ{node} q{node} 0 5f"]
+            saves.append(f"i(vm{node})")
+        lines.append("")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              "save " + " ".join(saves),
+              f"tran 5p {fmt(end_ns)}n 0 10p",
+              "wrdata kicks.txt " + " ".join(saves),
+              "rusage all", ".endc", ".end"]
+    return lines, saves
+
+
+def noise(includes, supply, v_cm):
+    # KLU breaks .noise, so this deck factors with the sparse solver. At this operating point
+    # the input pair sits in triode under a latch that has settled at mid-rail, so its own
+    # input referral means little; the model refers the output noise through the latch's
+    # gain in the timing deck instead.
+    lines = common(f"HELDA model: sense amplifier noise at {supply} V, balanced, SAE high", includes, supply)
+    lines += [".options sparse", "",
+              "* isolation open and SAE high, both inputs at the REF common mode",
+              "VISO iso 0 0", f"VSAE sae 0 {fmt(supply)}",
+              f"VBL bl 0 dc {fmt(v_cm)} ac 1", f"VREF ref 0 {fmt(v_cm)}",
+              "XSA iso sae bl ref q vdd 0 helda_sense", "CQ q 0 5f", "",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              "noise v(xsa.set_b, xsa.reset_b) vbl dec 20 1meg 100g",
+              "setplot noise1",
+              "wrdata noise.txt inoise_spectrum onoise_spectrum",
+              "rusage all", ".endc", ".end"]
+    return lines
+
+
+def transistor_read(includes, netlist_text, supply, iso_ns):
+    # The margin bench's circuit without its offset search: two reads, row 0 storing 0 and
+    # row 1 storing 1, with the corner's plain models. iso_ns is the model's delay from the
+    # clock edge to ISO.
+    circuit, schedule = benchgen.margin_deck()
+    stop = next(k for k, line in enumerate(circuit) if line.strip().lower().startswith(".control"))
+    body = []
+    for line in circuit[1:stop]:
+        if line.startswith(".include spice/"):
+            name = line.split("/")[-1].removesuffix(".sp")
+            if f".subckt {name} " in netlist_text:
+                continue
+            line = f".include {ROOT / 'spice' / (name + '.sp')}"
+        body.append(line)
+    # end the transient once the second read's ISO has risen, with a fifth of the model's
+    # delay and 0.3 ns to spare, and never after the high phase
+    end = schedule["read1_ns"] + min(schedule["high_ns"], 1.2 * iso_ns + 0.3)
+    lines = ["HELDA model: transistor read of both stored values in the margin bench's circuit",
+             *includes, *body, "",
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             "save v(rbl0) v(ref) v(iso) v(vdd)",
+             f"tran 20p {fmt(end)}n 0 100p",
+             f"meas tran tiso0 when v(iso)={fmt(supply / 2)} rise=1 from={schedule['read0_ns']}n",
+             f"meas tran tiso1 when v(iso)={fmt(supply / 2)} rise=1 from={schedule['read1_ns']}n",
+             "meas tran line0 find v(rbl0) at=$&tiso0",
+             "meas tran level0 find v(ref) at=$&tiso0",
+             "meas tran line1 find v(rbl0) at=$&tiso1",
+             "meas tran level1 find v(ref) at=$&tiso1",
+             "let dv0 = level0 - line0",
+             "let dv1 = line1 - level1",
+             "echo \"dv0 = $&dv0\" > read.txt",
+             "echo \"dv1 = $&dv1\" >> read.txt",
+             "echo \"tiso0 = $&tiso0\" >> read.txt",
+             "echo \"tiso1 = $&tiso1\" >> read.txt",
+             "rusage all", ".endc", ".end"]
+    return benchgen.with_nodesets("margin", lines), schedule

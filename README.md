@@ -120,7 +120,7 @@ While you design, run one bench at one corner, for example
 | Pin | Direction | Function |
 |---|---|---|
 | CLK | in | clock, rising edge, high phase at least 5 ns |
-| RST_N | in | asynchronous reset of the control, active low |
+| RST_N | in | asynchronous reset of the control, active low, asserted only while CLK is low, because a reset in the high phase moves the write address and data under an open write wordline |
 | REN, RADDR[3:0] | in | read enable and address, sampled at the rising edge |
 | WEN, WADDR[3:0], WDATA[15:0] | in | write enable, address and data, sampled at the rising edge |
 | RDATA[15:0] | out | read data, valid from the access time after the edge of a read cycle until the next rising edge, 0 after reset until the first read |
@@ -130,7 +130,9 @@ While you design, run one bench at one corner, for example
 | VSS | ground | common |
 
 A read of an address that is written in the same cycle returns the new word (write-through).
-RDATA is not held across cycles without a read.
+RDATA is not held across cycles without a read. In such a cycle it shows the last word read or,
+after a write-through, the latest write data, and never the array's discarded read of the row
+that was being written.
 
 ## Files
 
