@@ -248,6 +248,21 @@ within a corner. Most ff samples still take six runs, because their imbalance sa
 millivolts from the offset, and the saving is about 10 s a sample at ss and 3 s at ff, less than
 the 14 to 19 CPU-minutes over sixty samples that the plan expected.
 
+Deck without initial conditions
+-------------------------------
+
+The planted copy of the leakage deck without its ``.ic`` lines first kept its operating point
+guesses, and the guesses on the cells' QB nodes set the same pattern, so the copy measured the
+right leakage and nothing failed. The guesses on the storage nodes of the cells and output
+latches are now removed with the ``.ic`` lines (``tests/faults/leakage_no_initial_conditions.py``
+writes the patch from the deck). The operating point then holds all 512 cells at the same
+metastable point, 0.41 V at ff 1.32 V, with 1.4 mA drawn from each copy's VDD, and the
+transient stops at 2.5 ns with "timestep too small" as the cells resolve together. The deck's
+own check of its corner cells would stop it too. The copy fails, but signoff counts a run
+without a value as no catch (``signoff run`` of a configuration holding only this row and
+fault, ff 85 C), so the fault is a listed miss in ``signoff/pending``. A copy that fails by its
+figure needs a deck whose transient survives the cells' common resolution.
+
 Bench switch between the timing and the read decoder
 ----------------------------------------------------
 

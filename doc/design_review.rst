@@ -75,8 +75,9 @@ Findings
        between Q and QB (``weak_cells``) or does not start from the pattern (``start_errors``),
        and the margin and leakage decks stop when their probed cells start wrong. The planted
        fault ``tests/faults/leakage_no_initial_conditions.patch`` removes the leakage deck's
-       ``.ic`` lines and the operating point guesses on its storage nodes, and must fail
-       ``standby_leakage``.
+       ``.ic`` lines and the operating point guesses on its storage nodes. The copy fails, but
+       with a simulator error rather than by its figure, so signoff does not count it as caught
+       and it stands in ``signoff/pending`` as a listed miss (design notes).
    * - R7
      - The whole macro with its control costs about 45 s of CPU a simulated cycle, so a
        37-cycle pattern run exceeds a 30-minute limit.
