@@ -256,7 +256,7 @@ guesses, and the guesses on the cells' QB nodes set the same pattern, so the cop
 right leakage and nothing failed. The guesses on the storage nodes of the cells and output
 latches are now removed with the ``.ic`` lines (``tests/faults/leakage_no_initial_conditions.py``
 writes the patch from the deck). The operating point then holds all 512 cells at the same
-metastable point, 0.41 V at ff 1.32 V, with 1.4 mA drawn from each copy's VDD, and the
+metastable point, 0.41 V at ff 1.32 V, drawing more than 1 mA from each supply of a copy, and the
 transient stops at 2.5 ns with "timestep too small" as the cells resolve together. The deck's
 own check of its corner cells would stop it too. The copy fails, but signoff counts a run
 without a value as no catch (``signoff run`` of a configuration holding only this row and
