@@ -37,10 +37,25 @@ Decks
    * - margin
      - timing, replica, read decoder, the slice and fifteen dummy bitlines, each with its own
        sense amplifier on REF
-     - ``margin0_mv``, ``margin1_mv``, ``diff0_mv``, ``diff1_mv``, ``vos_mv``
+     - ``margin0_mv``, ``margin1_mv``, ``diff0_mv``, ``diff1_mv``, ``vos_mv`` (the same amplifier's
+       offset, found by false position on its latch's imbalance)
    * - wtrip
      - one cell, bitlines ramped through a source resistance
      - ``trip_q_mv``, ``trip_qb_mv``
+   * - model
+     - command ``python3 -m model``: block decks of the stacks, lines, replica, timing and sense
+       amplifiers through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, and the margin bench's
+       circuit without mismatch for the transistor read
+     - ``diff_error_pct``, ``margin_mv``, ``perr0``, ``perr1``, every sigma at a supply other than
+       the corner's own, ``vmin_v`` at the corner's own supply
+   * - logic
+     - command ``python3 -m helda.logic``: Icarus runs of ``benches/logic/helda_tb.sv`` and
+       ``helda_reset_tb.sv`` around ``rtl/helda.sv``
+     - ``failures``, ``reset_unknowns``
+   * - flow
+     - command ``python3 -m helda.flow_report build/flow``: reads the stock flow's reports from the
+       build
+     - ``route_violations``, ``slack_slow_ns``, ``slack_fast_ns``
    * - sense
      - one sense amplifier, inputs from sources through 1 kohm
      - ``vos_mv``, ``t_resolve_ps``

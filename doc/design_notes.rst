@@ -463,3 +463,54 @@ estimated, so a '0' line falls more slowly, and the load added to the replica re
 of the differential at ISO (175 mV for a '0' at ff 0.9 V, against 291 mV at ss). The write trip
 fell on the QB side, where the drawn cell's junctions and wiring differ from the schematic's. No
 run separated these causes.
+
+Read model against the transistor read
+--------------------------------------
+
+The first cut of the read model disagreed with the transistor read (the margin bench's circuit
+without mismatch) by 18.2 % at ss and 19.0 % at ff at 0.9 V. Four effects caused it. The line
+capacitance was measured with a test current that pulled each line at about 1 V/ns, where the
+sense inputs behind the isolation devices only partly follow the line, so C came out about 5 %
+low. The replica wave in the timing deck stopped below the sense inverter's trip, which put ISO
+150 ps late at ss. The PCHB and wordline edges take charge from each line before it starts to
+fall, REF more than RBL because the drawn reference row's stack node carries 6.4 fF of wiring
+(3.8 fF of it to RWL0) against 0.17 fF in a cell. ISO's edge also moves a sense input that is
+still following a falling line. The model now measures each capacitance at the line's own read
+current, runs the replica wave down to 5 % of the supply, and applies the charge that the edges
+take from each line, Delta V = -Q/C, from two block transients (``edge_lift_*`` and
+``iso_kick_*`` in its output). The error fell to 6.7 % at ss and 9.3 % at ff and stayed under
+8.6 % at tt, sf and fs (``signoff sim signoff/helda.toml model --corner C --at vdd=0.9``). The
+model's differential of a stored 0 is still 16 to 20 mV below the transistors' at every corner,
+and no run has separated the cause.
+
+The model measures each sense amplifier's offset in one transient of twelve instances, with both
+inputs at REF's common mode at ISO, as the latch's imbalance at a fixed time after SAE divided by
+the nominal latch's gain. At ss 0.9 V it gave a mean of -0.72 mV and a sigma of 3.30 mV, against
++0.45 mV and 3.17 mV in situ over the margin bench's thirty samples and -1.7 mV and 4.20 mV for
+the lone amplifier. At ff it gave +0.43 mV and 8.76 mV against +0.66 mV and 4.15 mV in situ, so
+its margins at the fast corners are pessimistic. Reading the imbalance where the latch's common
+mode falls to VDD/2 instead gave 9.17 mV at ss and 6.21 mV at ff and was not taken.
+
+At 1.32 V the model's capacitance deck stops: once the line has fallen, leakage lifts it by about
+0.1 mV a step, below the test current's fade, and the deck's check that each line falls
+steadily fails. The own-supply run for ``model_vmin`` therefore starts at 0.9 V and adds 0.8 V
+where 0.9 V holds both conditions, so 1.32 V is solved only where 0.9 V fails. ``make
+model-sweeps`` records the failed points at tt 1.32 V -20 C and 27 C.
+
+Routed control and the access time
+----------------------------------
+
+The plan's SDC for the control set one value from CLK as the maximum delay of RA, WA and D and
+the minimum delay of GO. One number cannot lie between the slow corner's late addresses and the
+fast corner's early GO: with 0.9 ns the flow put three delay cells on GO, and the access time at
+tt 1.08 V rose from 2.65 to 4.52 ns. The SDC now makes each of RE, WE, RA, WA and D the reference
+of a hold check on GO on one edge, with the 5 % derate late on the addresses and early on GO.
+With no allowance the flow still put three buffers on GO, and read_access at ss 1.08 V came to
+4.08 ns against 4 ns (``signoff sim signoff/helda.toml access --corner ss``, routed control). The
+macro does not need GO behind the addresses: its timing chain puts RWLE and WWLE at least 234 ps
+after the last address bit at ff when both arrive together, where the decoders need 150 ps. The
+check now lets GO lead by 50 ps, and the flow's hold margin is 20 ps instead of 50 ps. The flow
+then put one buffer on GO, read_access at ss came to 3.87 ns, and the address gap at ss is
+621 ps. The routed control has 115 cells, 1,586 transistors and 630 fF of wiring, against 91
+cells and 1,490 transistors synthesised. Its port buffers are off, because they would add about
+340 transistors to every whole-macro run.

@@ -1,10 +1,16 @@
 # HELDA datasheet plots
 #
-# Draws the read cycle of a whole-macro access run into doc/. Run after
-# `signoff sim signoff/helda.toml access --corner tt` as
-# `python3 -m helda.plots build/signoff/helda.sim.access/spec/access/tt doc/read_cycle.png`.
+# Usage:
+#   python3 -m helda.plots read RUN_FOLDER OUTPUT_PNG LABEL
+#   python3 -m helda.plots model SWEEPS_CSV OUTPUT_PNG
+#
+# "read" draws a read of a stored 0 from a whole-macro access run, for example the sign-off run's
+# build/signoff/helda/spec/access/tt, and LABEL names that run in the title. "model" draws the
+# model's differential and error probability against supply from doc/model_sweeps.csv.
 
+import csv
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -18,22 +24,13 @@ from helda.measure import MeasureError, read_waves
 SCHEDULE = Path("benches/access.json")
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m helda.plots RUN_FOLDER OUTPUT_PNG", file=sys.stderr)
-        return 2
-    run, output = Path(argv[0]), Path(argv[1])
+def read_cycle(run, output, label):
     schedule = json.loads(SCHEDULE.read_text())
     nets = schedule["nets"]
 
     # read the run's waveforms
     columns = [nets["clk"], nets["rbl"], nets["ref"], nets["iso"], nets["rwle"], nets["rdata"][-1]]
-    try:
-        waves = read_waves(run / "wave.txt", columns, schedule["end_ns"] * 1e-9)
-    except MeasureError as error:
-        print(f"plots: {error}", file=sys.stderr)
-        return 1
+    waves = read_waves(run / "wave.txt", columns, schedule["end_ns"] * 1e-9)
 
     # pick the read of a stored 0 on column 0
     start = schedule["slope_read_ns"] - 0.5
@@ -54,11 +51,63 @@ def main(argv=None):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (ns)")
     axes[1].legend(loc="lower right", fontsize=7)
-    figure.suptitle(f"Read of a stored 0, {run.name} (schematic)", fontsize=9)
+    figure.suptitle(f"Read of a stored 0, {label}", fontsize=9)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)
     print(f"plots: wrote {output}")
+
+
+def model_sweeps(table, output):
+    with open(table, newline="") as handle:
+        rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    done = [row for row in rows if row["status"] == "ok"]
+    if not done:
+        raise MeasureError(f"{table} holds no finished run")
+    temperatures = sorted({float(row["temp_c"]) for row in done})
+    print(f"plots: drawing {len(done)} of {len(rows)} model runs from {table}")
+
+    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    for index, temperature in enumerate(temperatures):
+        color = f"C{index}"
+        points = sorted((float(row["vdd_v"]), row) for row in done if float(row["temp_c"]) == temperature)
+        supplies = [supply for supply, _ in points]
+        axes[0].plot(supplies, [float(row["dv0_mv"]) for _, row in points], "o-", color=color,
+                     label=f"dv0, {temperature:g} C")
+        axes[0].plot(supplies, [float(row["margin_mv"]) for _, row in points], "s--", color=color,
+                     label=f"margin, {temperature:g} C")
+
+        # a probability below the float range prints as 0 and is left out
+        errors = [(supply, float(row["perr0"])) for supply, row in points if float(row["perr0"]) > 0]
+        axes[1].plot([s for s, _ in errors], [math.log10(e) for _, e in errors], "o-", color=color,
+                     label=f"{temperature:g} C")
+    axes[0].set_xlabel("supply (V)")
+    axes[0].set_ylabel("mV")
+    axes[0].legend(fontsize=6)
+    axes[1].axhline(-9, color="0.5", linewidth=0.8)
+    axes[1].set_xlabel("supply (V)")
+    axes[1].set_ylabel("log10 error of a stored 0")
+    axes[1].legend(fontsize=6)
+    figure.suptitle("Model at tt over supply and temperature (make model-sweeps), with an estimated noise sigma", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"plots: wrote {output}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    try:
+        if len(argv) == 4 and argv[0] == "read":
+            read_cycle(Path(argv[1]), Path(argv[2]), argv[3])
+        elif len(argv) == 3 and argv[0] == "model":
+            model_sweeps(Path(argv[1]), Path(argv[2]))
+        else:
+            print("usage: python3 -m helda.plots read RUN_FOLDER OUTPUT_PNG LABEL | model SWEEPS_CSV OUTPUT_PNG",
+                  file=sys.stderr)
+            return 2
+    except (MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

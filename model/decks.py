@@ -225,8 +225,8 @@ def timing(includes, supply, rblr_times_ns, rblr_volts, v_cm, start_ns):
 def chains(includes, netlist_text, supply, count, rblr_times_ns, rblr_volts, v_cm, end_ns):
     # Each instance is the sense chain with sixteen sense amplifiers on its ISO and SAE, both
     # inputs at the REF common mode through 1k each. Only the first of the sixteen gives the
-    # offset, because the copies of an instance with m=15 draw their mismatch one by one and
-    # average it out.
+    # offset. The other fifteen are one instance with m=15, which loads ISO and SAE as the rest
+    # of a row does but is not a set of fifteen separate mismatch draws.
     v = fmt(supply)
     lines = common(f"HELDA model: {count} sense chains and amplifiers with mismatch at {supply} V",
                    includes, supply)
