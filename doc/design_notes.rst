@@ -514,3 +514,20 @@ then put one buffer on GO, read_access at ss came to 3.87 ns, and the address ga
 621 ps. The routed control has 115 cells, 1,586 transistors and 630 fF of wiring, against 91
 cells and 1,490 transistors synthesised. Its port buffers are off, because they would add about
 340 transistors to every whole-macro run.
+
+Pattern at ss 0.9 V with the routed control
+-------------------------------------------
+
+With the routed control in the decks, the pattern at ss -20 C 0.9 V reads the first word right
+and every later word as ffff (sign-off run of commit dd83065). The control's clock now passes a
+root and a leaf ``sg13g2_buf_4`` before the flops, and GO one more ``sg13g2_buf_1``, so RWLE
+rises 2.5 ns after CLK and SAE fires 5.15 ns after CLK, after the 5 ns high phase has ended. The
+latch then decides while SAE falls and the SR latch keeps its old state. The other corners fire
+SAE 2.58 (ff) to 3.75 ns (sf) after CLK, and the synthesised control, without a clock tree,
+passed at ss. The model's read end at ss 0.9 V is 5.07 ns, and its vmin at ss, 0.919 V, is bound
+by timing, so the model shows the same limit. Not fixed yet. The address gap at ss 0.9 V is
+1.19 ns against 150 ps, so the read path has time to give back, but the timing chain that sets
+it also sets the 280 ps gap at ff 1.32 V. Candidate fixes are a GO that leaves the control
+without the hold buffer (the check on GO allows 84 ps of lead at ff by the macro's own margin),
+a clock tree of one buffer level for the control's 29 flops, and a chain from GO to RWLE that
+tracks the decoder rather than a fixed delay.

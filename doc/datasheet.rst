@@ -1,0 +1,370 @@
+HELDA register file
+===================
+
+HELDA is a 16-word by 16-bit register file with one write port and one read port in IHP SG13G2,
+built from sg13_lv devices. It is meant as the accumulation buffer of a touch-screen
+controller's code-division demodulator, which reads one partial sum and writes another in every
+cycle of an 80 MHz clock. It runs from 1.08 to 1.32 V over -20 to 85 C and still reads and
+writes correctly at 0.9 V.
+
+Each bit is an 8T cell with a decoupled read stack. A clocked StrongARM latch senses every read
+bitline against a shared reference line that a column of half-strength read stacks discharges
+at half the rate of a bitline read as 0. A replica bitline fires the sense amplifiers, so the
+sense instant follows the cell current over process, supply and temperature. The control logic
+is synthesised, placed and routed by the kit's stock OpenROAD flow.
+
+Every figure below names its source (extracted, schematic or model) and the run that made it.
+Unless a row says otherwise, the figures come from ``.ci/run`` of commit dd83065 on the eight cores of one machine on a clean
+clone held to two cores, called the sign-off run here. In that run column 0 with the reference
+column and the cell are simulated from their extracted layouts, the other fifteen columns, the
+replica, decoders and timing from their schematics with extracted wire loads, and the control
+from its routed netlist with each net's capacitance.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply (VDDA, VDD, VDDL, at one voltage)
+     - 1.08 to 1.32 V, and 0.9 V at 80 MHz with full function
+   * - Temperature
+     - -20 to 85 C
+   * - Clock
+     - 80 MHz (12.5 ns), high phase at least 5 ns
+   * - Load on each RDATA pin
+     - 20 fF
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - clock, rising edge, high phase at least 5 ns
+   * - RST_N
+     - in
+     - asynchronous reset of the control, active low, asserted only while CLK is low
+   * - REN, RADDR[3:0]
+     - in
+     - read enable and address, sampled at the rising edge
+   * - WEN, WADDR[3:0], WDATA[15:0]
+     - in
+     - write enable, address and data, sampled at the rising edge
+   * - RDATA[15:0]
+     - out
+     - read data, valid from the access time after the edge of a read cycle until the next
+       rising edge, 0 after reset until the first read
+   * - VDDA
+     - supply
+     - array cells, reference column, bitline precharge and write drivers
+   * - VDD
+     - supply
+     - decoders, timing, replica column and sense amplifiers
+   * - VDDL
+     - supply
+     - control logic
+   * - VSS
+     - ground
+     - common
+
+RST_N must be asserted and released while CLK is low. A reset in the high phase clears the write
+address and data under an open write wordline, and the row being written can then take a mix of
+old and new data. With CLK stopped low, a reset is safe at any time.
+
+Operation
+---------
+
+Both ports are sampled at every rising edge of CLK. In the same cycle the macro reads the word
+at RADDR when REN is high and writes WDATA to WADDR when WEN is high. The read and the write
+finish within the high phase, and the bitlines are precharged in the low phase.
+
+::
+
+   CLK     ____/----------\_________/----------\_________
+   REN     XXX< read A   >XXXXXXXXX< no read  >XXXXXXXXX
+   RADDR   XXX<    A     >XXXXXXXXXXXXXXXXXXXXXXXXXXXXXX
+   WEN     XXX< write B  >XXXXXXXXX< write C  >XXXXXXXXX
+   RDATA   ----------<  word at A, from tAC after CLK  >
+
+A read of the address that is written in the same cycle returns the new word (write-through).
+RDATA is not held across cycles without a read. In such a cycle it shows the last word read or,
+after a write-through, the latest write data, and never the array's discarded read of the row
+that was being written. A read-modify-write of one word reads it in cycle n and writes it back in
+cycle n+1.
+
+.. image:: read_cycle.png
+
+The picture shows the read of a stored 0 at tt 1.2 V 27 C from the sign-off run's access bench
+(extracted slice): RWLE opens the wordline, ISO closes the sense amplifiers' inputs once the
+replica bitline trips, and REF falls at about half the rate of RBL.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt 1.2 V 27 C, ss and sf 1.08 V -20 C, and ff and fs 1.32 V 85 C, each with the
+kit's matching resistor, capacitor and bipolar corners. Rows at 0.9 V take the corner's process
+and temperature.
+
+.. list-table:: Characteristics from the sign-off run
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - ss
+     - sf
+     - fs
+     - ff
+     - Limit
+     - Source
+   * - Read access, CLK to RDATA
+     - 1.08 V
+     - 3.02 ns
+     - 3.87 ns
+     - 3.03 ns
+     - 3.06 ns
+     - 2.41 ns
+     - at most 4 ns
+     - extracted
+   * - Read access, CLK to RDATA
+     - corner's supply
+     - 2.38 ns
+     - 3.87 ns
+     - 3.03 ns
+     - 2.07 ns
+     - 1.71 ns
+     -
+     - extracted
+   * - Bit errors, write and read both values and a write-through
+     - corner's supply
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Bit errors, checkerboard, inverse and read-modify-write at 80 MHz
+     - 0.9 V
+     - 0
+     - fails
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Last address bit to RWLE or WWLE
+     - corner's supply
+     - 389 ps
+     - 621 ps
+     - 491 ps
+     - 338 ps
+     - 280 ps
+     - at least 150 ps
+     - schematic
+   * - REF fall over a '0' bitline's fall
+     - corner's supply
+     - 0.472
+     - 0.458
+     - 0.460
+     - 0.484
+     - 0.475
+     - 0.45 to 0.55
+     - extracted
+   * - Read margin, mean less 5 sigma, 30 samples
+     - 0.9 V
+     -
+     - 131.3 mV
+     -
+     -
+     - 100.1 mV
+     - at least 20 mV
+     - extracted
+   * - Write trip, mean less 5 sigma, 30 samples, worse side
+     - 0.9 V
+     -
+     - 110.6 mV
+     -
+     -
+     -
+     - at least 100 mV
+     - extracted cell
+   * - Sense amplifier offset sigma, 30 samples
+     - 0.9 V
+     - 4.81 mV
+     - 4.20 mV
+     -
+     -
+     -
+     - at most 6 mV
+     - schematic
+   * - Power, a read and a write every cycle at 80 MHz
+     - 1.2 V, 27 C
+     - 0.386 mW
+     -
+     -
+     -
+     -
+     - at most 0.7 mW
+     - extracted
+   * - Standby current of VDDA, clock stopped (VDD beside it)
+     - 1.32 V, 85 C
+     -
+     -
+     -
+     -
+     - 1.70 uA (1.78 uA)
+     - at most 2 uA
+     - extracted
+
+The pattern at ss 0.9 V fails: SAE fires 5.15 ns after CLK, after the 5 ns high phase, and from
+the second read on every word reads ffff. The control's routed clock tree and a buffer on GO
+added the delay, and the synthesised control without them passed. Use HELDA at ss -20 C only
+from 1.08 V until this is mended.
+
+Read margin, write trip and sense offset come from thirty fixed-seed mismatch samples. The read
+margin is the bitline-to-reference differential as ISO closes less the same sense amplifier's
+offset, found in the circuit by a search on the latch's own decision.
+
+Read model
+----------
+
+The model (``model/``) predicts each read's differential at the sense instant and its per-bit
+error probability from block simulations at the same corner and supply. Each read line obeys
+C dV/dt = -I(V) with I(V) from a DC sweep of its stacks and C measured on the line, and the sense
+instant follows the replica's fall to the sense inverter's trip. Spreads come from twelve
+fixed-seed mismatch instances of each block. The sense amplifier's noise is an estimate from
+``.noise`` at its balanced operating point, because ngspice has no periodic noise analysis, and
+every error probability below uses that estimate.
+
+.. list-table:: Model at 0.9 V, each corner's process and temperature (sign-off run)
+   :header-rows: 1
+
+   * - Corner
+     - dV0, model (transistors)
+     - dV1, model (transistors)
+     - Agreement
+     - Offset sigma
+     - Margin, mean less 5 sigma
+     - Error of a stored 0
+     - Read end
+   * - tt
+     - 207.6 mV (225.0)
+     - 217.3 mV (207.1)
+     - 7.75 %
+     - 3.58 mV
+     - 121.6 mV
+     - 3.5e-34
+     - 3.46 ns
+   * - ss
+     - 272.9 mV (292.5)
+     - 248.7 mV (239.5)
+     - 6.71 %
+     - 3.18 mV
+     - 138.1 mV
+     - 1.7e-24
+     - 5.07 ns
+   * - sf
+     - 217.3 mV (236.9)
+     - 216.8 mV (205.7)
+     - 8.27 %
+     - 3.15 mV
+     - 115.9 mV
+     - 2.8e-27
+     - 3.66 ns
+   * - fs
+     - 192.0 mV (209.8)
+     - 213.1 mV (205.3)
+     - 8.52 %
+     - 4.16 mV
+     - 121.8 mV
+     - 2.5e-43
+     - 3.34 ns
+   * - ff
+     - 159.6 mV (176.0)
+     - 181.1 mV (171.8)
+     - 9.31 %
+     - 8.76 mV
+     - 93.7 mV
+     - 8.4e-34
+     - 2.53 ns
+
+dV0 and dV1 are the differentials at ISO for a stored 0 and 1, the transistor figures from the
+margin bench's circuit without mismatch. The error of a stored 1 is far smaller at every corner.
+The noise sigma in these errors is an estimate, 0.04 to 0.07 mV. The read end is the sense
+instant, the latch's resolution at the margin of a 6-sigma bit and the SR latch, from the clock
+edge.
+
+The read must also end 6 sigma inside the 5 ns high phase, with a sigma from the replica pair,
+the sense inverter and the delay chain, which are common to the whole macro. The lowest supply
+where both the error (at most 1e-9) and that timing hold is 0.818 V at tt, 0.919 V at ss and 0.846 V
+at sf, each bound by the timing, and at most 0.80 V at ff and fs, where both hold at the bottom
+of the model's grid. The stretch goal of 0.85 V is missed at ss.
+
+.. image:: model_sweeps.png
+
+The curves come from ``make model-sweeps`` (``doc/model_sweeps.csv``) at tt over supply and
+temperature. The model failed at 1.32 V at -20 C and 27 C, where the bitline of its capacitance
+deck stops falling steadily, and these points are recorded as failed. Over the thirty-sample
+runs the model's offset sigma agrees with the in-situ offset at ss (3.18 against 3.17 mV) but is
+about twice it at ff (8.76 against 4.15 mV), so its margins at fast corners are pessimistic.
+
+Layout
+------
+
+Column 0 with the reference column (``helda_slice``) and the cell (``helda_cell``) are drawn by
+``layout/slice.py``. Both are clean in KLayout DRC and match their schematics in LVS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - cell
+     - 6.6 by 3.3 um, 21.78 um2
+   * - slice (column 0, its sense amplifier, precharge and write driver, reference column)
+     - 29.6 by 82.6 um, 2,445 um2
+   * - extracted wiring of the slice
+     - 494 fF, of which RBL 17.1 fF and REF 79.6 fF with a 12 by 12 um MIM pad
+
+.. image:: slice_layout.png
+
+Simulating HELDA
+----------------
+
+``rtl/helda.sv`` is the behavioural view, with the pins above. It joins the control
+(``rtl/helda_ctrl.sv``) and a behavioural model of the macro (``rtl/helda_macro_model.sv``) that
+behaves as the transistors do at the control's ports: an access starts only on a GO edge while
+CLK is high, a read of the row being written in the same cycle gives X inside the macro (the
+control's write-through supplies the word), and the macro's read word starts unknown. Tie VDDA,
+VDD and VDDL to 1 and VSS to 0, otherwise RDATA is X. For example, with Icarus Verilog::
+
+   iverilog -g2012 -o sim rtl/helda_macro_model.sv rtl/helda_ctrl.sv rtl/helda.sv your_testbench.sv
+   vvp sim
+
+In the behavioural view the read word reaches RDATA 2.5 ns after GO changes, inside the specified
+access time.
+
+What is not covered
+-------------------
+
+- Only column 0 and the reference column are drawn. The other fifteen columns, the replica,
+  decoders, timing and routed control are simulated from their netlists with extracted or
+  estimated wire loads, and the whole macro has no layout, abstract or Liberty view.
+- The control's timing at 0.9 V is shown by the pattern bench on transistors, because the kit
+  has no 0.9 V Liberty.
+- Noise in every error probability is an estimate from ``.noise``.
+- The model does not solve at 1.32 V at -20 C and 27 C (see above).
+- The pattern at ss 0.9 V fails (see above).
+- The planted copy of a deck without initial conditions fails with a simulator error rather than
+  by its figure, so the sign-off tool does not count it as caught.
+- The crossed corners in ``doc/crossed_corners.rst`` were run before the routed control went into
+  the decks and were not run again.
