@@ -10,7 +10,8 @@ clocked StrongARM latch against a reference line (REF) that is discharged by a c
 half-strength read stacks at exactly half the rate of a data bitline read as 0. A replica
 bitline with two full-strength stacks fires the sense amplifiers, so the sense instant tracks the
 cell current over process, supply and temperature. The control logic is SystemVerilog,
-synthesised to the kit's standard cells and simulated as transistors with the macro.
+placed and routed in the kit's standard cells by the stock OpenROAD flow, and simulated as
+transistors with the macro.
 
 ```
  REN RADDR WEN WADDR WDATA RST_N CLK
