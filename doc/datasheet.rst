@@ -14,8 +14,8 @@ sense instant follows the cell current over process, supply and temperature. The
 is synthesised, placed and routed by the kit's stock OpenROAD flow.
 
 Every figure below names its source (extracted, schematic or model) and the run that made it.
-Unless a row says otherwise, the figures come from ``.ci/run`` of commit dd83065 on the eight cores of one machine on a clean
-clone held to two cores, called the sign-off run here. In that run column 0 with the reference
+Unless a row says otherwise, the figures come from ``.ci/run`` of commit dd83065 on a clean
+clone, run on the eight cores of one machine, called the sign-off run here. In that run column 0 with the reference
 column and the cell are simulated from their extracted layouts, the other fifteen columns, the
 replica, decoders and timing from their schematics with extracted wire loads, and the control
 from its routed netlist with each net's capacitance.
