@@ -221,7 +221,11 @@ ngspice printed in each log, which on a busy machine is wall time of one thread.
 | all ngspice runs | 243 | 283.4 | |
 | flow, synthesis, layout, pytest, Icarus, measurement and `signoff` itself, by difference | | about 2.4 | |
 
-That is above the 200 CPU-minute limit, and the row `cpu_budget` stands in `signoff/pending`.
+A second whole `.ci/run`, of commit 3798a16 (the same circuits and benches, with the pending rows
+above), ran the same way and ended with exit 0, `SIGNOFF OPEN` for `signoff/helda.toml` and
+`SIGNOFF PASS` for `signoff/slice.toml`, in 296.9 CPU-minutes and 43.2 minutes of wall time, both
+configurations included. That is above the 200 CPU-minute limit, and the row `cpu_budget` stands
+in `signoff/pending`.
 Part of it is the machine on that day: the unchanged access deck of the previous commit took
 327 s at tt on it, with five cores busy, against 204 s in the two-core reference run of commit
 b100587 (175.5 CPU-minutes in all). The rest is the routed control, whose clock tree and wire
