@@ -168,9 +168,11 @@ that cost 86 s of analysis time at tt 1.2 V with KLU, against 13 s for the same 
 initial conditions (one access deck, run to 0.5 ns outside signoff). Each deck now carries a
 ``.nodeset`` for every node, written by ``helda/nodesets.py`` from a solved operating point of
 the same deck as a share of the supply. The same run then converged in five Newton iterations
-and 11 s, with the cells and latches at their initial conditions. A stale guess only costs time,
-because ngspice ignores a nodeset on a node that is gone and the ``.ic`` lines still set the
-state, but the numbered inner nodes of the kit's capacitor subcircuits must stay out of it,
+and 11 s, with the cells and latches at their initial conditions. A stale guess on a node that
+is gone is not always harmless: inside the routed control such a guess stopped ngspice with a
+``.nodeset`` syntax error, so ``helda/nodesets.py`` leaves the control's old guesses out of a new
+solve, and the decks must be solved again after every change of the routed netlist. The
+numbered inner nodes of the kit's capacitor subcircuits must stay out of the guesses too,
 because signoff renames them inside the extracted slice and ngspice then stops with a syntax
 error.
 

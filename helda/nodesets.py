@@ -62,8 +62,8 @@ def solve(run_folder):
         raise NodesetError(f"{run_folder}/run.sp has no .param vdd")
     vdd = float(supply.group(1))
     # keep the guess of an earlier solve, which spares the solve dynamic gmin stepping, but not
-    # inside the routed control, whose net names change with every flow run and whose guesses
-    # on a net that is gone stop ngspice with a syntax error
+    # inside the routed control, whose net names change whenever the flow's result does and
+    # whose guesses on a net that is gone stop ngspice with a syntax error
     deck = "\n".join(keep_guesses(line) for line in deck.splitlines()) + "\n"
     control = deck.find("\n.control")
     if control < 0:
