@@ -169,57 +169,58 @@ RREFS ref_src ref 1e9
 .nodeset v(sae)={0.0000*vdd} v(wbl0)={0.0000*vdd} v(wblb0)={1.0000*vdd} v(we)={0.0000*vdd} v(wwle)={0.0000*vdd} v(xdec.a0b)={1.0000*vdd}
 .nodeset v(xdec.a1b)={1.0000*vdd} v(xdec.a2b)={1.0000*vdd} v(xdec.a3b)={1.0000*vdd} v(xdec.h0)={1.0000*vdd} v(xdec.h1)={0.0000*vdd} v(xdec.h2)={0.0000*vdd}
 .nodeset v(xdec.h3)={0.0000*vdd} v(xdec.l0)={1.0000*vdd} v(xdec.l1)={0.0000*vdd} v(xdec.l2)={0.0000*vdd} v(xdec.l3)={0.0000*vdd} v(xdec.xh0.mid)={0.0000*vdd}
-.nodeset v(xdec.xh0.yb)={0.0000*vdd} v(xdec.xh1.mid)={0.8468*vdd} v(xdec.xh1.yb)={1.0000*vdd} v(xdec.xh2.mid)={0.0000*vdd} v(xdec.xh2.yb)={1.0000*vdd} v(xdec.xh3.mid)={0.0350*vdd}
-.nodeset v(xdec.xh3.yb)={1.0000*vdd} v(xdec.xl0.mid)={0.0000*vdd} v(xdec.xl0.yb)={0.0000*vdd} v(xdec.xl1.mid)={0.8396*vdd} v(xdec.xl1.yb)={1.0000*vdd} v(xdec.xl2.mid)={0.0000*vdd}
-.nodeset v(xdec.xl2.yb)={1.0000*vdd} v(xdec.xl3.mid)={0.0391*vdd} v(xdec.xl3.yb)={1.0000*vdd} v(xdec.xw0.mid1)={0.0000*vdd} v(xdec.xw0.mid2)={0.0000*vdd} v(xdec.xw0.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw1.mid1)={0.0348*vdd} v(xdec.xw1.mid2)={0.0000*vdd} v(xdec.xw1.wlb)={1.0000*vdd} v(xdec.xw2.mid1)={0.0533*vdd} v(xdec.xw2.mid2)={0.0000*vdd} v(xdec.xw2.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw3.mid1)={0.0570*vdd} v(xdec.xw3.mid2)={0.0000*vdd} v(xdec.xw3.wlb)={1.0000*vdd} v(xdec.xw4.mid1)={0.4018*vdd} v(xdec.xw4.mid2)={0.4018*vdd} v(xdec.xw4.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw5.mid1)={0.0628*vdd} v(xdec.xw5.mid2)={0.0141*vdd} v(xdec.xw5.wlb)={1.0000*vdd} v(xdec.xw6.mid1)={0.0724*vdd} v(xdec.xw6.mid2)={0.0230*vdd} v(xdec.xw6.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw7.mid1)={0.0783*vdd} v(xdec.xw7.mid2)={0.0166*vdd} v(xdec.xw7.wlb)={1.0000*vdd} v(xdec.xw8.mid1)={0.4039*vdd} v(xdec.xw8.mid2)={0.4039*vdd} v(xdec.xw8.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw9.mid1)={0.0599*vdd} v(xdec.xw9.mid2)={0.0115*vdd} v(xdec.xw9.wlb)={1.0000*vdd} v(xdec.xw10.mid1)={0.0888*vdd} v(xdec.xw10.mid2)={0.0083*vdd} v(xdec.xw10.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw11.mid1)={0.0514*vdd} v(xdec.xw11.mid2)={0.0202*vdd} v(xdec.xw11.wlb)={1.0000*vdd} v(xdec.xw12.mid1)={0.4059*vdd} v(xdec.xw12.mid2)={0.4059*vdd} v(xdec.xw12.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw13.mid1)={0.0569*vdd} v(xdec.xw13.mid2)={0.0128*vdd} v(xdec.xw13.wlb)={1.0000*vdd} v(xdec.xw14.mid1)={0.0764*vdd} v(xdec.xw14.mid2)={0.0348*vdd} v(xdec.xw14.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw15.mid1)={0.0427*vdd} v(xdec.xw15.mid2)={0.0152*vdd} v(xdec.xw15.wlb)={1.0000*vdd} v(xrep.xs0.stack)={0.0000*vdd} v(xrep.xs1.stack)={0.0000*vdd} v(xrep.xs2.stack)={0.0000*vdd}
+.nodeset v(xdec.xh0.yb)={0.0000*vdd} v(xdec.xh1.mid)={0.8402*vdd} v(xdec.xh1.yb)={1.0000*vdd} v(xdec.xh2.mid)={0.0000*vdd} v(xdec.xh2.yb)={1.0000*vdd} v(xdec.xh3.mid)={0.0532*vdd}
+.nodeset v(xdec.xh3.yb)={1.0000*vdd} v(xdec.xl0.mid)={0.0000*vdd} v(xdec.xl0.yb)={0.0000*vdd} v(xdec.xl1.mid)={0.8393*vdd} v(xdec.xl1.yb)={1.0000*vdd} v(xdec.xl2.mid)={0.0000*vdd}
+.nodeset v(xdec.xl2.yb)={1.0000*vdd} v(xdec.xl3.mid)={0.0269*vdd} v(xdec.xl3.yb)={1.0000*vdd} v(xdec.xw0.mid1)={0.0000*vdd} v(xdec.xw0.mid2)={0.0000*vdd} v(xdec.xw0.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw1.mid1)={0.0460*vdd} v(xdec.xw1.mid2)={0.0000*vdd} v(xdec.xw1.wlb)={1.0000*vdd} v(xdec.xw2.mid1)={0.0305*vdd} v(xdec.xw2.mid2)={0.0000*vdd} v(xdec.xw2.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw3.mid1)={0.0332*vdd} v(xdec.xw3.mid2)={0.0000*vdd} v(xdec.xw3.wlb)={1.0000*vdd} v(xdec.xw4.mid1)={0.4078*vdd} v(xdec.xw4.mid2)={0.4078*vdd} v(xdec.xw4.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw5.mid1)={0.0470*vdd} v(xdec.xw5.mid2)={0.0134*vdd} v(xdec.xw5.wlb)={1.0000*vdd} v(xdec.xw6.mid1)={0.0513*vdd} v(xdec.xw6.mid2)={0.0161*vdd} v(xdec.xw6.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw7.mid1)={0.0573*vdd} v(xdec.xw7.mid2)={0.0124*vdd} v(xdec.xw7.wlb)={1.0000*vdd} v(xdec.xw8.mid1)={0.4114*vdd} v(xdec.xw8.mid2)={0.4114*vdd} v(xdec.xw8.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw9.mid1)={0.0515*vdd} v(xdec.xw9.mid2)={0.0111*vdd} v(xdec.xw9.wlb)={1.0000*vdd} v(xdec.xw10.mid1)={0.0545*vdd} v(xdec.xw10.mid2)={0.0297*vdd} v(xdec.xw10.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw11.mid1)={0.0589*vdd} v(xdec.xw11.mid2)={0.0080*vdd} v(xdec.xw11.wlb)={1.0000*vdd} v(xdec.xw12.mid1)={0.3997*vdd} v(xdec.xw12.mid2)={0.3997*vdd} v(xdec.xw12.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw13.mid1)={0.0468*vdd} v(xdec.xw13.mid2)={0.0167*vdd} v(xdec.xw13.wlb)={1.0000*vdd} v(xdec.xw14.mid1)={0.0631*vdd} v(xdec.xw14.mid2)={0.0204*vdd} v(xdec.xw14.wlb)={1.0000*vdd}
+.nodeset v(xdec.xw15.mid1)={0.0681*vdd} v(xdec.xw15.mid2)={0.0181*vdd} v(xdec.xw15.wlb)={1.0000*vdd} v(xrep.xs0.stack)={0.0000*vdd} v(xrep.xs1.stack)={0.0000*vdd} v(xrep.xs2.stack)={0.0000*vdd}
 .nodeset v(xrep.xs3.stack)={0.0000*vdd} v(xrep.xs4.stack)={0.0000*vdd} v(xrep.xs5.stack)={0.0000*vdd} v(xrep.xs6.stack)={0.0000*vdd} v(xrep.xs7.stack)={0.0000*vdd} v(xrep.xs8.stack)={0.0000*vdd}
 .nodeset v(xrep.xs9.stack)={0.0000*vdd} v(xrep.xs10.stack)={0.0000*vdd} v(xrep.xs11.stack)={0.0000*vdd} v(xrep.xs12.stack)={0.0000*vdd} v(xrep.xs13.stack)={0.0000*vdd} v(xrep.xs14.stack)={0.0000*vdd}
-.nodeset v(xrep.xs15.stack)={0.0000*vdd} v(xs.xcol_xc0_qb)={1.0000*vdd} v(xs.xcol_xc0_stack)={0.0000*vdd} v(xs.xcol_xc1_qb)={0.0000*vdd} v(xs.xcol_xc1_stack)={0.0019*vdd} v(xs.xcol_xc2_qb)={1.0000*vdd}
+.nodeset v(xrep.xs15.stack)={0.0000*vdd} v(xs.xcol_xc0_qb)={1.0000*vdd} v(xs.xcol_xc0_stack)={0.0000*vdd} v(xs.xcol_xc1_qb)={0.0000*vdd} v(xs.xcol_xc1_stack)={0.0010*vdd} v(xs.xcol_xc2_qb)={1.0000*vdd}
 .nodeset v(xs.xcol_xc2_stack)={0.0000*vdd} v(xs.xcol_xc3_qb)={1.0000*vdd} v(xs.xcol_xc3_stack)={0.0000*vdd} v(xs.xcol_xc4_qb)={1.0000*vdd} v(xs.xcol_xc4_stack)={0.0000*vdd} v(xs.xcol_xc5_qb)={1.0000*vdd}
 .nodeset v(xs.xcol_xc5_stack)={0.0000*vdd} v(xs.xcol_xc6_qb)={1.0000*vdd} v(xs.xcol_xc6_stack)={0.0000*vdd} v(xs.xcol_xc7_qb)={1.0000*vdd} v(xs.xcol_xc7_stack)={0.0000*vdd} v(xs.xcol_xc8_qb)={1.0000*vdd}
 .nodeset v(xs.xcol_xc8_stack)={0.0000*vdd} v(xs.xcol_xc9_qb)={1.0000*vdd} v(xs.xcol_xc9_stack)={0.0000*vdd} v(xs.xcol_xc10_qb)={1.0000*vdd} v(xs.xcol_xc10_stack)={0.0000*vdd} v(xs.xcol_xc11_qb)={1.0000*vdd}
 .nodeset v(xs.xcol_xc11_stack)={0.0000*vdd} v(xs.xcol_xc12_qb)={1.0000*vdd} v(xs.xcol_xc12_stack)={0.0000*vdd} v(xs.xcol_xc13_qb)={1.0000*vdd} v(xs.xcol_xc13_stack)={0.0000*vdd} v(xs.xcol_xc14_qb)={1.0000*vdd}
 .nodeset v(xs.xcol_xc14_stack)={0.0000*vdd} v(xs.xcol_xc15_qb)={1.0000*vdd} v(xs.xcol_xc15_stack)={0.0000*vdd} v(xs.xcol_xsa_in_bl)={1.0000*vdd} v(xs.xcol_xsa_in_ref)={1.0000*vdd} v(xs.xcol_xsa_mid_bl)={1.0000*vdd}
-.nodeset v(xs.xcol_xsa_mid_ref)={1.0000*vdd} v(xs.xcol_xsa_reset_b)={1.0000*vdd} v(xs.xcol_xsa_set_b)={1.0000*vdd} v(xs.xcol_xsa_srq_stack)={0.0000*vdd} v(xs.xcol_xsa_srqb_stack)={0.0000*vdd} v(xs.xcol_xsa_tail)={0.9213*vdd}
+.nodeset v(xs.xcol_xsa_mid_ref)={1.0000*vdd} v(xs.xcol_xsa_reset_b)={1.0000*vdd} v(xs.xcol_xsa_set_b)={1.0000*vdd} v(xs.xcol_xsa_srq_stack)={0.0000*vdd} v(xs.xcol_xsa_srqb_stack)={0.0000*vdd} v(xs.xcol_xsa_tail)={0.9191*vdd}
 .nodeset v(xs.xref_xr0_stack)={0.0000*vdd} v(xs.xref_xr1_stack)={0.0000*vdd} v(xs.xref_xr2_stack)={0.0000*vdd} v(xs.xref_xr3_stack)={0.0000*vdd} v(xs.xref_xr4_stack)={0.0000*vdd} v(xs.xref_xr5_stack)={0.0000*vdd}
 .nodeset v(xs.xref_xr6_stack)={0.0000*vdd} v(xs.xref_xr7_stack)={0.0000*vdd} v(xs.xref_xr8_stack)={0.0000*vdd} v(xs.xref_xr9_stack)={0.0000*vdd} v(xs.xref_xr10_stack)={0.0000*vdd} v(xs.xref_xr11_stack)={0.0000*vdd}
 .nodeset v(xs.xref_xr12_stack)={0.0000*vdd} v(xs.xref_xr13_stack)={0.0000*vdd} v(xs.xref_xr14_stack)={0.0000*vdd} v(xs.xref_xr15_stack)={0.0000*vdd} v(xsd1.in_bl)={1.0000*vdd} v(xsd1.in_ref)={1.0000*vdd}
 .nodeset v(xsd1.mid_bl)={1.0000*vdd} v(xsd1.mid_ref)={1.0000*vdd} v(xsd1.reset_b)={1.0000*vdd} v(xsd1.set_b)={1.0000*vdd} v(xsd1.srq_stack)={0.0000*vdd} v(xsd1.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd1.tail)={0.9104*vdd} v(xsd2.in_bl)={1.0000*vdd} v(xsd2.in_ref)={1.0000*vdd} v(xsd2.mid_bl)={1.0000*vdd} v(xsd2.mid_ref)={1.0000*vdd} v(xsd2.reset_b)={1.0000*vdd}
-.nodeset v(xsd2.set_b)={1.0000*vdd} v(xsd2.srq_stack)={0.0000*vdd} v(xsd2.srqb_stack)={0.0000*vdd} v(xsd2.tail)={0.9207*vdd} v(xsd3.in_bl)={1.0000*vdd} v(xsd3.in_ref)={1.0000*vdd}
+.nodeset v(xsd1.tail)={0.9233*vdd} v(xsd2.in_bl)={1.0000*vdd} v(xsd2.in_ref)={1.0000*vdd} v(xsd2.mid_bl)={1.0000*vdd} v(xsd2.mid_ref)={1.0000*vdd} v(xsd2.reset_b)={1.0000*vdd}
+.nodeset v(xsd2.set_b)={1.0000*vdd} v(xsd2.srq_stack)={0.0000*vdd} v(xsd2.srqb_stack)={0.0000*vdd} v(xsd2.tail)={0.9158*vdd} v(xsd3.in_bl)={1.0000*vdd} v(xsd3.in_ref)={1.0000*vdd}
 .nodeset v(xsd3.mid_bl)={1.0000*vdd} v(xsd3.mid_ref)={1.0000*vdd} v(xsd3.reset_b)={1.0000*vdd} v(xsd3.set_b)={1.0000*vdd} v(xsd3.srq_stack)={0.0000*vdd} v(xsd3.srqb_stack)={0.0000*vdd}
 .nodeset v(xsd3.tail)={0.9173*vdd} v(xsd4.in_bl)={1.0000*vdd} v(xsd4.in_ref)={1.0000*vdd} v(xsd4.mid_bl)={1.0000*vdd} v(xsd4.mid_ref)={1.0000*vdd} v(xsd4.reset_b)={1.0000*vdd}
-.nodeset v(xsd4.set_b)={1.0000*vdd} v(xsd4.srq_stack)={0.0000*vdd} v(xsd4.srqb_stack)={0.0000*vdd} v(xsd4.tail)={0.9190*vdd} v(xsd5.in_bl)={1.0000*vdd} v(xsd5.in_ref)={1.0000*vdd}
+.nodeset v(xsd4.set_b)={1.0000*vdd} v(xsd4.srq_stack)={0.0000*vdd} v(xsd4.srqb_stack)={0.0000*vdd} v(xsd4.tail)={0.9186*vdd} v(xsd5.in_bl)={1.0000*vdd} v(xsd5.in_ref)={1.0000*vdd}
 .nodeset v(xsd5.mid_bl)={1.0000*vdd} v(xsd5.mid_ref)={1.0000*vdd} v(xsd5.reset_b)={1.0000*vdd} v(xsd5.set_b)={1.0000*vdd} v(xsd5.srq_stack)={0.0000*vdd} v(xsd5.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd5.tail)={0.9193*vdd} v(xsd6.in_bl)={1.0000*vdd} v(xsd6.in_ref)={1.0000*vdd} v(xsd6.mid_bl)={1.0000*vdd} v(xsd6.mid_ref)={1.0000*vdd} v(xsd6.reset_b)={1.0000*vdd}
-.nodeset v(xsd6.set_b)={1.0000*vdd} v(xsd6.srq_stack)={0.0000*vdd} v(xsd6.srqb_stack)={0.0000*vdd} v(xsd6.tail)={0.9151*vdd} v(xsd7.in_bl)={1.0000*vdd} v(xsd7.in_ref)={1.0000*vdd}
+.nodeset v(xsd5.tail)={0.9199*vdd} v(xsd6.in_bl)={1.0000*vdd} v(xsd6.in_ref)={1.0000*vdd} v(xsd6.mid_bl)={1.0000*vdd} v(xsd6.mid_ref)={1.0000*vdd} v(xsd6.reset_b)={1.0000*vdd}
+.nodeset v(xsd6.set_b)={1.0000*vdd} v(xsd6.srq_stack)={0.0000*vdd} v(xsd6.srqb_stack)={0.0000*vdd} v(xsd6.tail)={0.9148*vdd} v(xsd7.in_bl)={1.0000*vdd} v(xsd7.in_ref)={1.0000*vdd}
 .nodeset v(xsd7.mid_bl)={1.0000*vdd} v(xsd7.mid_ref)={1.0000*vdd} v(xsd7.reset_b)={1.0000*vdd} v(xsd7.set_b)={1.0000*vdd} v(xsd7.srq_stack)={0.0000*vdd} v(xsd7.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd7.tail)={0.9149*vdd} v(xsd8.in_bl)={1.0000*vdd} v(xsd8.in_ref)={1.0000*vdd} v(xsd8.mid_bl)={1.0000*vdd} v(xsd8.mid_ref)={1.0000*vdd} v(xsd8.reset_b)={1.0000*vdd}
-.nodeset v(xsd8.set_b)={1.0000*vdd} v(xsd8.srq_stack)={0.0000*vdd} v(xsd8.srqb_stack)={0.0000*vdd} v(xsd8.tail)={0.9270*vdd} v(xsd9.in_bl)={1.0000*vdd} v(xsd9.in_ref)={1.0000*vdd}
+.nodeset v(xsd7.tail)={0.9138*vdd} v(xsd8.in_bl)={1.0000*vdd} v(xsd8.in_ref)={1.0000*vdd} v(xsd8.mid_bl)={1.0000*vdd} v(xsd8.mid_ref)={1.0000*vdd} v(xsd8.reset_b)={1.0000*vdd}
+.nodeset v(xsd8.set_b)={1.0000*vdd} v(xsd8.srq_stack)={0.0000*vdd} v(xsd8.srqb_stack)={0.0000*vdd} v(xsd8.tail)={0.9136*vdd} v(xsd9.in_bl)={1.0000*vdd} v(xsd9.in_ref)={1.0000*vdd}
 .nodeset v(xsd9.mid_bl)={1.0000*vdd} v(xsd9.mid_ref)={1.0000*vdd} v(xsd9.reset_b)={1.0000*vdd} v(xsd9.set_b)={1.0000*vdd} v(xsd9.srq_stack)={0.0000*vdd} v(xsd9.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd9.tail)={0.9199*vdd} v(xsd10.in_bl)={1.0000*vdd} v(xsd10.in_ref)={1.0000*vdd} v(xsd10.mid_bl)={1.0000*vdd} v(xsd10.mid_ref)={1.0000*vdd} v(xsd10.reset_b)={1.0000*vdd}
-.nodeset v(xsd10.set_b)={1.0000*vdd} v(xsd10.srq_stack)={0.0000*vdd} v(xsd10.srqb_stack)={0.0000*vdd} v(xsd10.tail)={0.9163*vdd} v(xsd11.in_bl)={1.0000*vdd} v(xsd11.in_ref)={1.0000*vdd}
+.nodeset v(xsd9.tail)={0.9153*vdd} v(xsd10.in_bl)={1.0000*vdd} v(xsd10.in_ref)={1.0000*vdd} v(xsd10.mid_bl)={1.0000*vdd} v(xsd10.mid_ref)={1.0000*vdd} v(xsd10.reset_b)={1.0000*vdd}
+.nodeset v(xsd10.set_b)={1.0000*vdd} v(xsd10.srq_stack)={0.0000*vdd} v(xsd10.srqb_stack)={0.0000*vdd} v(xsd10.tail)={0.9172*vdd} v(xsd11.in_bl)={1.0000*vdd} v(xsd11.in_ref)={1.0000*vdd}
 .nodeset v(xsd11.mid_bl)={1.0000*vdd} v(xsd11.mid_ref)={1.0000*vdd} v(xsd11.reset_b)={1.0000*vdd} v(xsd11.set_b)={1.0000*vdd} v(xsd11.srq_stack)={0.0000*vdd} v(xsd11.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd11.tail)={0.9193*vdd} v(xsd12.in_bl)={1.0000*vdd} v(xsd12.in_ref)={1.0000*vdd} v(xsd12.mid_bl)={1.0000*vdd} v(xsd12.mid_ref)={1.0000*vdd} v(xsd12.reset_b)={1.0000*vdd}
-.nodeset v(xsd12.set_b)={1.0000*vdd} v(xsd12.srq_stack)={0.0000*vdd} v(xsd12.srqb_stack)={0.0000*vdd} v(xsd12.tail)={0.9204*vdd} v(xsd13.in_bl)={1.0000*vdd} v(xsd13.in_ref)={1.0000*vdd}
+.nodeset v(xsd11.tail)={0.9195*vdd} v(xsd12.in_bl)={1.0000*vdd} v(xsd12.in_ref)={1.0000*vdd} v(xsd12.mid_bl)={1.0000*vdd} v(xsd12.mid_ref)={1.0000*vdd} v(xsd12.reset_b)={1.0000*vdd}
+.nodeset v(xsd12.set_b)={1.0000*vdd} v(xsd12.srq_stack)={0.0000*vdd} v(xsd12.srqb_stack)={0.0000*vdd} v(xsd12.tail)={0.9087*vdd} v(xsd13.in_bl)={1.0000*vdd} v(xsd13.in_ref)={1.0000*vdd}
 .nodeset v(xsd13.mid_bl)={1.0000*vdd} v(xsd13.mid_ref)={1.0000*vdd} v(xsd13.reset_b)={1.0000*vdd} v(xsd13.set_b)={1.0000*vdd} v(xsd13.srq_stack)={0.0000*vdd} v(xsd13.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd13.tail)={0.9173*vdd} v(xsd14.in_bl)={1.0000*vdd} v(xsd14.in_ref)={1.0000*vdd} v(xsd14.mid_bl)={1.0000*vdd} v(xsd14.mid_ref)={1.0000*vdd} v(xsd14.reset_b)={1.0000*vdd}
-.nodeset v(xsd14.set_b)={1.0000*vdd} v(xsd14.srq_stack)={0.0000*vdd} v(xsd14.srqb_stack)={0.0000*vdd} v(xsd14.tail)={0.9132*vdd} v(xsd15.in_bl)={1.0000*vdd} v(xsd15.in_ref)={1.0000*vdd}
+.nodeset v(xsd13.tail)={0.9165*vdd} v(xsd14.in_bl)={1.0000*vdd} v(xsd14.in_ref)={1.0000*vdd} v(xsd14.mid_bl)={1.0000*vdd} v(xsd14.mid_ref)={1.0000*vdd} v(xsd14.reset_b)={1.0000*vdd}
+.nodeset v(xsd14.set_b)={1.0000*vdd} v(xsd14.srq_stack)={0.0000*vdd} v(xsd14.srqb_stack)={0.0000*vdd} v(xsd14.tail)={0.9222*vdd} v(xsd15.in_bl)={1.0000*vdd} v(xsd15.in_ref)={1.0000*vdd}
 .nodeset v(xsd15.mid_bl)={1.0000*vdd} v(xsd15.mid_ref)={1.0000*vdd} v(xsd15.reset_b)={1.0000*vdd} v(xsd15.set_b)={1.0000*vdd} v(xsd15.srq_stack)={0.0000*vdd} v(xsd15.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd15.tail)={0.9194*vdd} v(xtim.act)={0.0000*vdd} v(xtim.clkb)={1.0000*vdd} v(xtim.gob)={1.0000*vdd} v(xtim.gop)={0.0000*vdd} v(xtim.gopb)={1.0000*vdd}
-.nodeset v(xtim.pchbb)={1.0000*vdd} v(xtim.rwleb)={1.0000*vdd} v(xtim.rwlrb)={1.0000*vdd} v(xtim.sae1)={0.0000*vdd} v(xtim.saeb)={1.0000*vdd} v(xtim.saeb2)={1.0000*vdd}
-.nodeset v(xtim.same)={1.0000*vdd} v(xtim.trip)={0.0000*vdd} v(xtim.tripb)={1.0000*vdd} v(xtim.wwleb)={1.0000*vdd} v(xtim.xac.pm)={0.9676*vdd} v(xtim.xgk.nm)={0.0430*vdd}
-.nodeset v(xtim.xgk.pm)={1.0000*vdd} v(xtim.xgl.nm)={0.8001*vdd} v(xtim.xgl.pm)={1.0000*vdd} v(xtim.xpn.mid1)={0.3914*vdd} v(xtim.xpn.mid2)={0.3914*vdd} v(xtim.xpx.na)={0.0000*vdd}
-.nodeset v(xtim.xpx.nb)={0.8353*vdd} v(xtim.xpx.pm)={1.0000*vdd} v(xtim.xrn.mid1)={0.0000*vdd} v(xtim.xrn.mid2)={0.0000*vdd} v(xtim.xrr.mid1)={0.0000*vdd} v(xtim.xrr.mid2)={0.0000*vdd}
-.nodeset v(xtim.xsn.mid)={0.0298*vdd} v(xtim.xwn.mid1)={0.0705*vdd} v(xtim.xwn.mid2)={0.0176*vdd}
+.nodeset v(xsd15.tail)={0.9197*vdd} v(xtim.act)={0.0000*vdd} v(xtim.clkb)={1.0000*vdd} v(xtim.gob)={1.0000*vdd} v(xtim.gop)={0.0000*vdd} v(xtim.gopb)={1.0000*vdd}
+.nodeset v(xtim.pchbb)={1.0000*vdd} v(xtim.ps1)={0.0000*vdd} v(xtim.ps2)={1.0000*vdd} v(xtim.ps3)={0.0000*vdd} v(xtim.ps4)={1.0000*vdd} v(xtim.rwleb)={1.0000*vdd}
+.nodeset v(xtim.rwlrb)={1.0000*vdd} v(xtim.sae1)={0.0000*vdd} v(xtim.saeb)={1.0000*vdd} v(xtim.saeb2)={1.0000*vdd} v(xtim.same)={1.0000*vdd} v(xtim.trip)={0.0000*vdd}
+.nodeset v(xtim.tripb)={1.0000*vdd} v(xtim.wwleb)={1.0000*vdd} v(xtim.xac.pm)={0.9676*vdd} v(xtim.xgk.nm)={0.0430*vdd} v(xtim.xgk.pm)={1.0000*vdd} v(xtim.xgl.nm)={0.8005*vdd}
+.nodeset v(xtim.xgl.pm)={1.0000*vdd} v(xtim.xpd.mid)={0.0000*vdd} v(xtim.xpn.mid1)={0.3914*vdd} v(xtim.xpn.mid2)={0.3914*vdd} v(xtim.xpx.na)={0.0000*vdd} v(xtim.xpx.nb)={0.8428*vdd}
+.nodeset v(xtim.xpx.pm)={1.0000*vdd} v(xtim.xrn.mid1)={0.0000*vdd} v(xtim.xrn.mid2)={0.0000*vdd} v(xtim.xrr.mid1)={0.0000*vdd} v(xtim.xrr.mid2)={0.0000*vdd} v(xtim.xsn.mid)={0.0383*vdd}
+.nodeset v(xtim.xwn.mid1)={0.0541*vdd} v(xtim.xwn.mid2)={0.0160*vdd}
 
 .control
 set wr_singlescale

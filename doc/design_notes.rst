@@ -520,16 +520,31 @@ cells and 1,490 transistors synthesised. Its port buffers are off, because they 
 Pattern at ss 0.9 V with the routed control
 -------------------------------------------
 
-With the routed control in the decks, the pattern at ss -20 C 0.9 V reads the first word right
-and every later word as ffff (sign-off run of commit dd83065). The control's clock now passes a
-root and a leaf ``sg13g2_buf_4`` before the flops, and GO one more ``sg13g2_buf_1``, so RWLE
-rises 2.5 ns after CLK and SAE fires 5.15 ns after CLK, after the 5 ns high phase has ended. The
-latch then decides while SAE falls and the SR latch keeps its old state. The other corners fire
-SAE 2.58 (ff) to 3.75 ns (sf) after CLK, and the synthesised control, without a clock tree,
-passed at ss. The model's read end at ss 0.9 V is 5.07 ns, and its vmin at ss, 0.919 V, is bound
-by timing, so the model shows the same limit. Not fixed yet. The address gap at ss 0.9 V is
-1.19 ns against 150 ps, so the read path has time to give back, but the timing chain that sets
-it also sets the 280 ps gap at ff 1.32 V. Candidate fixes are a GO that leaves the control
-without the hold buffer (the check on GO allows 84 ps of lead at ff by the macro's own margin),
-a clock tree of one buffer level for the control's 29 flops, and a chain from GO to RWLE that
-tracks the decoder rather than a fixed delay.
+With the routed control in the decks, the pattern at ss -20 C 0.9 V read the first word right
+and every later word as ffff (sign-off run of commit dd83065). A copy of that deck cut to its
+first three cycles, with the sense amplifier of bit 5 probed, gave the delays after CLK rises:
+0.30 ns to the clock root, 0.64 ns to the leaf, 1.21 ns to the GO flop's output, 1.52 ns past
+the hold buffer to GO, 2.46 ns to RWLE, 2.96 ns to RWLR, 4.29 ns to the replica trip and
+5.15 ns to SAE. PCHB fell 0.33 ns after CLK, and because PCHB gates SAE, SAE turned back
+before it reached the supply (0.79 V peak). The latches got a runt enable, and a bit that had
+to change from 1 to 0 kept its 1. The synthesised control had no clock tree and no hold buffer,
+so it was 0.64 ns earlier and passed.
+
+Three changes were tried on copies of the cut deck and of the access deck at ff 1.32 V 85 C.
+GO straight from its flop, without the hold buffer, moved RWLE 0.18 ns earlier at ss and
+brought the address gap at ff from 280 to 238 ps. Wider gates from GO to RWLE (the AOI22 and
+NOR2 that find the cycle, and the RWLE NAND and driver) moved RWLE 0.19 ns earlier, with a
+233 ps gap at ff. Larger SAE buffers made SAE 0.1 ns later, because the first NAND loads the
+replica trip inverter more. Even the first two together left SAE at 4.77 ns with a 187 ps gap
+at ff, too close to the 150 ps row to buy the rest with more speed.
+
+The timing block now keeps the lines released past CLK fall. PCHB is the NAND of PCHBB and
+a copy delayed by four long-channel inverters, so release still starts one gate after PCHBB,
+and the precharge starts about 2.0 ns after CLK falls at ss 0.9 V (0.8 ns at ff 85 C 1.32 V),
+which leaves 5.5 ns of the low phase to precharge the lines. SAE then reaches the supply and stays high until 7.7 ns
+after CLK. The wider gates from GO to RWLE stay in, and GO keeps its hold buffer, so the flow
+and the SDC are unchanged. On the cut deck SAE rises 4.90 ns after CLK and the probed latch
+of bit 5 resolves fully. ``signoff sim signoff/helda.toml access --corner ff`` then gave an address gap of
+233 ps and read_access of 2.36 ns at 1.08 V, and the power at tt rose from 0.386 to 0.404 mW.
+The model still bounds the read end by the 5 ns high phase, so it does not count the stretch:
+its read end at ss 0.9 V is 4.89 ns and its vmin at ss 0.906 V, bound by timing.

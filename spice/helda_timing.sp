@@ -16,12 +16,21 @@ XAC SAME CLKB ACT VDD VSS helda_timing_nor2
 
 * read lines released in read cycles only
 XPN ACT RE CLK PCHBB VDD VSS helda_timing_nand3 wn=2.0u wp=2.0u
-XPD PCHBB PCHB VDD VSS helda_timing_inv wn=4.0u wp=8.0u l=0.13u
+
+* release held past CLK fall
+* At ss -20 C 0.9 V SAE rises near the end of the high phase. The delayed copy of PCHBB holds the
+* release, and SAE with it, until about 2.0 ns after CLK falls (0.8 ns at ff 1.32 V), so the latch
+* resolves before the precharge pulls SAE down. Release still starts one gate after PCHBB.
+XPS1 PCHBB PS1 VDD VSS helda_timing_inv wn=0.3u wp=0.6u l=0.4u
+XPS2 PS1 PS2 VDD VSS helda_timing_inv wn=0.3u wp=0.6u l=0.4u
+XPS3 PS2 PS3 VDD VSS helda_timing_inv wn=0.3u wp=0.6u l=0.4u
+XPS4 PS3 PS4 VDD VSS helda_timing_inv wn=0.3u wp=0.6u l=0.4u
+XPD PCHBB PS4 PCHB VDD VSS helda_timing_nand2 wn=6.0u wp=8.0u
 
 * read wordline enable beside the release, ended by the replica trip
 * The decoder adds two gates, so a wordline still rises after PCHB.
-XRN ACT RE SAEB RWLEB VDD VSS helda_timing_nand3 wn=2.0u wp=2.0u
-XRD RWLEB RWLE VDD VSS helda_timing_inv wn=4.0u wp=8.0u l=0.13u
+XRN ACT RE SAEB RWLEB VDD VSS helda_timing_nand3 wn=3.0u wp=2.0u
+XRD RWLEB RWLE VDD VSS helda_timing_inv wn=5.0u wp=12.0u l=0.13u
 
 * replica wordline, the same gates as a decoded row
 XRR RWLE VDD VDD RWLRB VDD VSS helda_timing_nand3 wn=1.2u wp=0.8u
@@ -71,21 +80,23 @@ XP3 Y C VDD VDD sg13_lv_pmos w={wp} l=0.13u ad={wp*0.3u} as={wp*0.3u} pd={2*(wp+
 
 .subckt helda_timing_aoi22 A1 A2 B1 B2 Y VDD VSS
 * Y = !(A1 A2 + B1 B2)
-XN1 Y A1 na VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.36p as=0.36p pd=3.0u ps=3.0u
-XN2 na A2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.36p as=0.36p pd=3.0u ps=3.0u
-XN3 Y B1 nb VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.36p as=0.36p pd=3.0u ps=3.0u
-XN4 nb B2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ad=0.36p as=0.36p pd=3.0u ps=3.0u
-XP1 pm A1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.72p as=0.72p pd=5.4u ps=5.4u
-XP2 pm A2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.72p as=0.72p pd=5.4u ps=5.4u
-XP3 Y B1 pm VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.72p as=0.72p pd=5.4u ps=5.4u
-XP4 Y B2 pm VDD sg13_lv_pmos w=2.4u l=0.13u ad=0.72p as=0.72p pd=5.4u ps=5.4u
+* The falling output starts every cycle, so the pull-down stacks are the wide side.
+XN1 Y A1 na VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.72p as=0.72p pd=5.4u ps=5.4u
+XN2 na A2 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.72p as=0.72p pd=5.4u ps=5.4u
+XN3 Y B1 nb VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.72p as=0.72p pd=5.4u ps=5.4u
+XN4 nb B2 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ad=0.72p as=0.72p pd=5.4u ps=5.4u
+XP1 pm A1 VDD VDD sg13_lv_pmos w=3.0u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
+XP2 pm A2 VDD VDD sg13_lv_pmos w=3.0u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
+XP3 Y B1 pm VDD sg13_lv_pmos w=3.0u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
+XP4 Y B2 pm VDD sg13_lv_pmos w=3.0u l=0.13u ad=0.9p as=0.9p pd=6.6u ps=6.6u
 .ends helda_timing_aoi22
 
 .subckt helda_timing_nor2 A B Y VDD VSS
 XN1 Y A VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XN2 Y B VSS VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.3p as=0.3p pd=2.6u ps=2.6u
-XP1 pm A VDD VDD sg13_lv_pmos w=4.0u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
-XP2 Y B pm VDD sg13_lv_pmos w=4.0u l=0.13u ad=1.2p as=1.2p pd=8.6u ps=8.6u
+* The rising output is ACT, into three NAND3 inputs, so the series pull-up is wide.
+XP1 pm B VDD VDD sg13_lv_pmos w=10.0u l=0.13u ad=3p as=3p pd=20.6u ps=20.6u
+XP2 Y A pm VDD sg13_lv_pmos w=10.0u l=0.13u ad=3p as=3p pd=20.6u ps=20.6u
 .ends helda_timing_nor2
 
 .subckt helda_timing_tinv A Y EN ENB VDD VSS
