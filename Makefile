@@ -46,7 +46,7 @@ test: setup
 
 # run every configuration, reporting each simulation as it finishes
 signoff: setup ctrl layout benches
-	@echo "make: signoff run of every configuration, about 100 minutes on 2 cores (README gives each bench's CPU time)"
+	@echo "make: signoff run of every configuration, about 75 minutes on 2 cores (README gives each bench's CPU time)"
 	@set -e; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(PYTHON) -m helda.progress build/signoff/$$(basename $$config .toml) & watcher=$$!; \
