@@ -14,11 +14,11 @@ sense instant follows the cell current over process, supply and temperature. The
 is synthesised, placed and routed by the kit's stock OpenROAD flow.
 
 Every figure below names its source (extracted, schematic or model) and the run that made it.
-Unless a row says otherwise, the figures come from ``.ci/run`` of commit dd83065 on a clean
-clone, run on the eight cores of one machine, called the sign-off run here. In that run column 0 with the reference
-column and the cell are simulated from their extracted layouts, the other fifteen columns, the
-replica, decoders and timing from their schematics with extracted wire loads, and the control
-from its routed netlist with each net's capacitance.
+Unless a row says otherwise, the figures come from ``.ci/run`` of commit a7f33fd on a clean
+clone, held to two cores of one machine, called the sign-off run here. In that run column 0 with
+the reference column and the cell are simulated from their extracted layouts, the other fifteen
+columns, the replica, decoders and timing from their schematics with extracted wire loads, and
+the control from its routed netlist with each net's capacitance.
 
 Operating conditions
 --------------------
@@ -33,7 +33,7 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - Clock
-     - 80 MHz (12.5 ns), high phase at least 5 ns
+     - 80 MHz (12.5 ns), high phase at least 5 ns, shown with a 5 ns high phase
    * - Load on each RDATA pin
      - 20 fF
 
@@ -94,6 +94,11 @@ finish within the high phase, and the bitlines are precharged in the low phase.
    WEN     XXX< write B  >XXXXXXXXX< write C  >XXXXXXXXX
    RDATA   ----------<  word at A, from tAC after CLK  >
 
+At ss -20 C 0.9 V the read runs past the falling edge. The timing block keeps the bitlines
+released and the sense amplifiers enabled until about 2.0 ns after CLK falls (0.8 ns at ff 85 C
+1.32 V), so the sense amplifiers resolve before the precharge starts, and RDATA is valid 7.3 ns
+after the rising edge.
+
 A read of the address that is written in the same cycle returns the new word (write-through).
 RDATA is not held across cycles without a read. In such a cycle it shows the last word read or,
 after a write-through, the latest write data, and never the array's discarded read of the row
@@ -104,7 +109,8 @@ cycle n+1.
 
 The picture shows the read of a stored 0 at tt 1.2 V 27 C from the sign-off run's access bench
 (extracted slice): RWLE opens the wordline, ISO closes the sense amplifiers' inputs once the
-replica bitline trips, and REF falls at about half the rate of RBL.
+replica bitline trips, REF falls at about half the rate of RBL, and the lines are precharged
+about 0.8 ns after CLK falls.
 
 Electrical characteristics
 --------------------------
@@ -127,20 +133,20 @@ and temperature.
      - Source
    * - Read access, CLK to RDATA
      - 1.08 V
-     - 3.02 ns
-     - 3.87 ns
-     - 3.03 ns
-     - 3.06 ns
-     - 2.41 ns
+     - 2.96 ns
+     - 3.78 ns
+     - 2.96 ns
+     - 2.98 ns
+     - 2.36 ns
      - at most 4 ns
      - extracted
    * - Read access, CLK to RDATA
      - corner's supply
-     - 2.38 ns
-     - 3.87 ns
-     - 3.03 ns
-     - 2.07 ns
-     - 1.71 ns
+     - 2.32 ns
+     - 3.78 ns
+     - 2.96 ns
+     - 2.02 ns
+     - 1.67 ns
      -
      - extracted
    * - Bit errors, write and read both values and a write-through
@@ -155,7 +161,7 @@ and temperature.
    * - Bit errors, checkerboard, inverse and read-modify-write at 80 MHz
      - 0.9 V
      - 0
-     - fails
+     - 0
      - 0
      - 0
      - 0
@@ -163,29 +169,29 @@ and temperature.
      - extracted
    * - Last address bit to RWLE or WWLE
      - corner's supply
-     - 389 ps
-     - 621 ps
-     - 491 ps
-     - 338 ps
-     - 280 ps
+     - 323 ps
+     - 513 ps
+     - 405 ps
+     - 282 ps
+     - 233 ps
      - at least 150 ps
      - schematic
    * - REF fall over a '0' bitline's fall
      - corner's supply
-     - 0.472
-     - 0.458
-     - 0.460
-     - 0.484
-     - 0.475
+     - 0.468
+     - 0.454
+     - 0.455
+     - 0.479
+     - 0.469
      - 0.45 to 0.55
      - extracted
    * - Read margin, mean less 5 sigma, 30 samples
      - 0.9 V
      -
-     - 131.3 mV
+     - 160.1 mV
      -
      -
-     - 100.1 mV
+     - 109.7 mV
      - at least 20 mV
      - extracted
    * - Write trip, mean less 5 sigma, 30 samples, worse side
@@ -208,7 +214,7 @@ and temperature.
      - schematic
    * - Power, a read and a write every cycle at 80 MHz
      - 1.2 V, 27 C
-     - 0.386 mW
+     - 0.404 mW
      -
      -
      -
@@ -221,14 +227,9 @@ and temperature.
      -
      -
      -
-     - 1.70 uA (1.78 uA)
+     - 1.70 uA (1.83 uA)
      - at most 2 uA
      - extracted
-
-The pattern at ss 0.9 V fails: SAE fires 5.15 ns after CLK, after the 5 ns high phase, and from
-the second read on every word reads ffff. The control's routed clock tree and a buffer on GO
-added the delay, and the synthesised control without them passed. Use HELDA at ss -20 C only
-from 1.08 V until this is mended.
 
 Read margin, write trip and sense offset come from thirty fixed-seed mismatch samples. The read
 margin is the bitline-to-reference differential as ISO closes less the same sense amplifier's
@@ -257,45 +258,45 @@ every error probability below uses that estimate.
      - Error of a stored 0
      - Read end
    * - tt
-     - 207.6 mV (225.0)
-     - 217.3 mV (207.1)
-     - 7.75 %
-     - 3.58 mV
-     - 121.6 mV
-     - 3.5e-34
-     - 3.46 ns
+     - 207.4 mV (225.6)
+     - 217.0 mV (208.4)
+     - 8.10 %
+     - 3.49 mV
+     - 121.7 mV
+     - 2.4e-34
+     - 3.33 ns
    * - ss
-     - 272.9 mV (292.5)
-     - 248.7 mV (239.5)
-     - 6.71 %
-     - 3.18 mV
-     - 138.1 mV
-     - 1.7e-24
-     - 5.07 ns
-   * - sf
-     - 217.3 mV (236.9)
-     - 216.8 mV (205.7)
-     - 8.27 %
+     - 273.1 mV (293.6)
+     - 248.2 mV (239.5)
+     - 6.99 %
      - 3.15 mV
-     - 115.9 mV
-     - 2.8e-27
-     - 3.66 ns
+     - 138.4 mV
+     - 1.4e-24
+     - 4.89 ns
+   * - sf
+     - 217.2 mV (234.2)
+     - 216.9 mV (206.3)
+     - 7.27 %
+     - 3.11 mV
+     - 116.1 mV
+     - 2.0e-27
+     - 3.51 ns
    * - fs
-     - 192.0 mV (209.8)
-     - 213.1 mV (205.3)
-     - 8.52 %
-     - 4.16 mV
-     - 121.8 mV
-     - 2.5e-43
-     - 3.34 ns
+     - 191.6 mV (209.5)
+     - 212.9 mV (205.1)
+     - 8.53 %
+     - 4.22 mV
+     - 120.6 mV
+     - 2.7e-42
+     - 3.22 ns
    * - ff
-     - 159.6 mV (176.0)
-     - 181.1 mV (171.8)
-     - 9.31 %
-     - 8.76 mV
-     - 93.7 mV
-     - 8.4e-34
-     - 2.53 ns
+     - 159.1 mV (176.1)
+     - 180.9 mV (172.2)
+     - 9.66 %
+     - 8.75 mV
+     - 92.0 mV
+     - 1.6e-32
+     - 2.46 ns
 
 dV0 and dV1 are the differentials at ISO for a stored 0 and 1, the transistor figures from the
 margin bench's circuit without mismatch. The error of a stored 1 is far smaller at every corner.
@@ -305,17 +306,20 @@ edge.
 
 The read must also end 6 sigma inside the 5 ns high phase, with a sigma from the replica pair,
 the sense inverter and the delay chain, which are common to the whole macro. The lowest supply
-where both the error (at most 1e-9) and that timing hold is 0.818 V at tt, 0.919 V at ss and 0.846 V
-at sf, each bound by the timing, and at most 0.80 V at ff and fs, where both hold at the bottom
-of the model's grid. The stretch goal of 0.85 V is missed at ss.
+where both the error (at most 1e-9) and that timing hold is 0.809 V at tt, 0.906 V at ss and
+0.837 V at sf, each bound by the timing, and at most 0.80 V at ff and fs, where both hold at the
+bottom of the model's grid. The stretch goal of 0.85 V is missed at ss. The model does not count
+the release held past CLK fall, so at ss its timing bound is stricter than the circuit's, which
+reads without error at 0.9 V.
 
 .. image:: model_sweeps.png
 
 The curves come from ``make model-sweeps`` (``doc/model_sweeps.csv``) at tt over supply and
-temperature. The model failed at 1.32 V at -20 C and 27 C, where the bitline of its capacitance
+temperature, run on the circuits of commit a7f33fd. The model failed at 1.32 V at -20 C and 27 C, where the bitline of its capacitance
 deck stops falling steadily, and these points are recorded as failed. Over the thirty-sample
-runs the model's offset sigma agrees with the in-situ offset at ss (3.18 against 3.17 mV) but is
-about twice it at ff (8.76 against 4.15 mV), so its margins at fast corners are pessimistic.
+runs the model's offset sigma is below the in-situ offset's at ss (3.15 against 4.59 mV) and
+above it at ff (8.75 against 5.62 mV). At ss the differential sets the margin's sigma (26.8 mV),
+so the model's margin there is about 1 mV optimistic, and at ff its margins are pessimistic.
 
 Layout
 ------
@@ -363,7 +367,9 @@ What is not covered
   has no 0.9 V Liberty.
 - Noise in every error probability is an estimate from ``.noise``.
 - The model does not solve at 1.32 V at -20 C and 27 C (see above).
-- The pattern at ss 0.9 V fails (see above).
+- Every bench runs the clock with a 5 ns high phase. A longer high phase at 80 MHz leaves less
+  of the low phase for the precharge, which starts up to 2.0 ns after CLK falls, and was not
+  simulated.
 - The planted copy of a deck without initial conditions fails with a simulator error rather than
   by its figure, so the sign-off tool does not count it as caught.
 - The crossed corners in ``doc/crossed_corners.rst`` were run before the routed control went into

@@ -265,6 +265,18 @@ without a value as no catch (``signoff run`` of a configuration holding only thi
 fault, ff 85 C), so the fault is a listed miss in ``signoff/pending``. A copy that fails by its
 figure needs a deck whose transient survives the cells' common resolution.
 
+That was tried third on copies of the planted copy's deck from the sign-off run of commit
+a7f33fd, which stops with "timestep too small" at 2.35 ns. With ``method=trap``, with the sparse
+solver in place of KLU, and with a 50 ps maximum step, each transient ran to its end at 45 ns.
+Each then stopped at the deck's own check that the corner cells start from their initial
+conditions, so none gave a figure either. The waves that each wrote before the check show why
+no figure can catch the fault. The cells resolve to whatever state the solver's rounding
+picks, and VDDA of the two copies then reads 1.01 and 1.37 uA (sparse) and 1.61 and 1.37 uA
+(50 ps step), inside the 2 uA limit, and 2.90 and 3.69 uA only with ``trap``, whose VDD still
+reads 22.6 uA at 45 ns. Without initial conditions the leakage figure is not defined, and the
+deck's check, which review case R6 asks for, is what stops such a run. The fault therefore
+stays a listed miss, and the deck keeps its check and its options.
+
 Bench switch between the timing and the read decoder
 ----------------------------------------------------
 
@@ -548,3 +560,93 @@ of bit 5 resolves fully. ``signoff sim signoff/helda.toml access --corner ff`` t
 233 ps and read_access of 2.36 ns at 1.08 V, and the power at tt rose from 0.386 to 0.404 mW.
 The model still bounds the read end by the 5 ns high phase, so it does not count the stretch:
 its read end at ss 0.9 V is 4.89 ns and its vmin at ss 0.906 V, bound by timing.
+
+In the sign-off run of commit a7f33fd (two cores of the same machine) the pattern read no wrong
+bit at any corner at 0.9 V, with the address gap at 0.9 V between 483 ps (ff) and 990 ps (ss).
+At 1.08 V the address gap at ff was 330 ps and read_access at ss 3.78 ns, against 3.87 ns
+before the change.
+
+In-situ offset with the held release
+------------------------------------
+
+With the held release the margin bench's in-situ offset over thirty samples has a mean of
++1.50 mV and a sigma of 4.59 mV at ss -20 C 0.9 V, and +2.45 mV and 5.62 mV at ff 85 C 0.9 V
+(sign-off run of commit a7f33fd), against +0.45 and 3.17 mV and +0.66 and 4.15 mV before. The
+search reads the latch's imbalance as CLK falls. With the earlier timing block ISO crossed
+VDD/2 only 1.2 ns before that instant at ss (4.78 against 6 ns in the deck), and with no input
+from the sources the imbalance there was still 14 and 57 mV on the two samples below, so the
+search found the input at which the latch was balanced at CLK fall, not the one at which it
+decides.
+Two samples were searched again on copies of their decks, once with the earlier timing block at
+CLK fall and once with the present one 1.5 ns after CLK fall, where the latch has resolved to
+the rails:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample at ss 0.9 V
+     - Earlier timing, at CLK fall
+     - Present timing, at CLK fall
+     - Present timing, 1.5 ns later
+   * - 1
+     - +3.52 mV
+     - -5.69 mV
+     - between -5.44 and -6.15 mV (no convergence in seven runs)
+   * - 4
+     - +0.09 mV
+     - +9.43 mV
+     - +9.51 mV
+
+The present search lies inside the resolved search's last bracket on sample 1 and 0.08 mV from
+it on sample 4, while the earlier timing gave offsets 9 mV away, so the earlier in-situ figures
+were not the latch's decision offset. The lone amplifier of ``benches/sense.sp`` gives 4.20 mV
+at ss. The model's offset at 0.9 V (one transient of twelve instances) has a
+mean of -0.68 mV and a sigma of 3.15 mV at ss and +0.43 mV and 8.75 mV at ff, so it is now
+optimistic at ss by 1.4 mV of sigma and pessimistic at ff. At ss its margin sigma, 26.8 mV, is
+set by the differential, and the in-situ sigma would raise it to 27.0 mV.
+
+Sign-off cost with the routed control
+-------------------------------------
+
+The run of commit dd83065 took 285.8 CPU-minutes, above the 200 CPU-minute limit, and the
+pattern bench was half of it. Three solver options were tried on a copy of that run's pattern
+deck at ss -20 C 0.9 V cut to its first 45 ns (three cycles):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added option
+     - Newton iterations
+     - CPU s
+     - Result
+   * - none
+     - 2,500
+     - 186
+     -
+   * - ``abstol=1e-10``
+     - 2,490
+     - not recorded
+     - 0.4 % fewer iterations, not taken
+   * - ``abstol=1e-10 vntol=1e-4``
+     - 2,461
+     - not recorded
+     - 1.6 % fewer iterations, not taken
+   * - ``method=trap``
+     - 2,230
+     - 144
+     - SAE 50 to 100 ps later, so not taken
+
+Device evaluation is about 80 % of the time, about 64 ms an iteration for the whole macro, which
+is the 10 us per transistor and iteration that the kit's PSP models cost, so only fewer
+iterations or fewer transistors make a run cheaper. The cut deck took 186 s alone and 157 to
+163 s with five other copies beside it, so load on the other cores does not explain the figure. The access bench
+runs its deck twice at ss and sf, once at the corner's own supply and once for the 1.08 V rows,
+and the two runs are the same deck (about 7 CPU-minutes in all).
+
+Nothing in the decks changed the cost, but the machine did. In the ``.ci/run`` of commit c04a319 the
+access deck at tt took 199 s against 372 s in the run of dd83065, with the same netlist apart
+from the timing block's few added gates, and the whole of ``signoff/helda.toml`` took 147.8
+CPU-minutes (``/usr/bin/time`` over ``.ci/run`` on six cores). The sign-off run of commit
+a7f33fd, held to two cores with nothing else running, took 145.7 CPU-minutes for both
+configurations and 74.1 minutes of wall time. No change to the decks was needed to meet the
+budget on that day, and a host as slow as the one of dd83065 would still miss it.

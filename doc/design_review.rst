@@ -5,8 +5,10 @@ The plan was reviewed before design work by reading and hand calculation only. E
 below names the case that fails, how serious it is, the fix that the design carries, and the
 test or run that now covers it. A second review added cases S1 to S5, a review of the first
 cut, which read every block and reran a few benches, added C1 to C7, and a review of the plan's
-model, control logic, flow and budgets added T1 to T5. Where the part that a fix needs is not
-built yet, the row says so, and the part stands in ``signoff/pending``.
+model, control logic, flow and budgets added T1 to T5. The read release held past CLK fall,
+added once the routed control was in the decks, was worked through the same way and added U1
+and U2. Where the part that a fix needs is not built yet, the row says so, and the part stands
+in ``signoff/pending``.
 
 Findings
 --------
@@ -244,6 +246,25 @@ Findings
        seven transients for seven). The model's supply grid is coarse and uses block
        simulations without searches, and the fine sweeps are ``make model-sweeps`` outside CI.
      - README's cost table from one whole two-core run of the final commit.
+   * - U1
+     - With the routed control, the clock tree and the hold buffer on GO put RWLE 2.5 ns after
+       CLK at ss -20 C 0.9 V, and SAE rose 5.15 ns after CLK. PCHB fell with CLK at 5 ns and
+       pulled SAE down before it reached the supply, so the latches took a runt enable and a
+       bit that had to change from 1 to 0 kept its 1.
+     - fatal
+     - PCHB is the NAND of PCHBB and a copy delayed by four long-channel inverters, so the lines
+       stay released, and SAE high, until about 2.0 ns after CLK falls at ss 0.9 V (0.8 ns at ff
+       85 C 1.32 V). The gates from GO to RWLE are wider, which brings SAE to 4.90 ns.
+     - ``pattern`` at 0.9 V at every corner; ``access`` address gap at ff.
+   * - U2
+     - The held release starts the precharge up to 2.0 ns into the low phase, and the pin table
+       allows a high phase longer than 5 ns, which shortens the low phase. At 80 MHz with a 5 ns
+       high phase the lines have 5.5 ns to precharge at ss 0.9 V.
+     - minor
+     - None in the circuit. The datasheet states that the benches run a 5 ns high phase and that
+       a longer one was not simulated.
+     - ``pattern`` at 0.9 V reads inverse words in consecutive cycles with a 5 ns high phase; a
+       longer high phase is not run.
 
 Repairs
 -------

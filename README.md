@@ -40,55 +40,53 @@ them (capacitance only), with the other fifteen columns, the replica, the decode
 as schematics whose wire loads are taken from the extracted column, and the control as the
 routed netlist of the stock flow with each net's capacitance from its SPEF. The Source column
 names the netlist of the block that sets the figure. All figures come from one run of `.ci/run`
-on a clean clone of commit dd83065 on all eight cores of this machine (41.7 minutes), whose
-circuits, benches and model are those of this version (the commits after it change only
-documents, comments and the plot script, and `signoff/pending`). `signoff/helda.toml` ended in
-`SIGNOFF FAIL` in that run, because the pattern at ss 0.9 V failed and was not yet in
-`signoff/pending`; it now stands there, so the same results read `SIGNOFF OPEN`.
-`signoff/slice.toml` ended in `SIGNOFF PASS` (run separately on the same clone after the first
-configuration stopped the loop).
+on a clean clone of commit a7f33fd with an empty HOME, held to two cores of this machine
+(`taskset -c 0,1`), called the sign-off run below. It ended with exit 0, `SIGNOFF OPEN`
+for `signoff/helda.toml`, because the planted copy of a deck without initial conditions is a
+listed miss in `signoff/pending`, and `SIGNOFF PASS` for `signoff/slice.toml`. The commits
+after it change only documents, the plots and the layout prerequisite of `make model-sweeps`.
 
 | Row | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
 | function_typical: bit errors, write and read back both values and a write-through | 0 | 0 | tt 1.2 V | extracted slice, routed control |
 | function_corners: the same at each corner's supply | 0 | 0 at all five | every corner | extracted slice, routed control |
-| read_access: clock to valid RDATA at 1.08 V | at most 4 ns | 3.87 ns (tt 3.02, sf 3.03, fs 3.06, ff 2.41 ns) | ss -20 C | extracted slice, routed control |
-| pattern: checkerboard, inverse, read-modify-write at 80 MHz, 0.9 V | 0 bits | 0 at tt, sf, fs and ff; fails at ss (below) | ss -20 C | extracted slice, routed control |
-| read_margin_mv: mean less 5 sigma of the margin, 30 samples each | at least 20 mV | 100.1 mV (margin0 at ff: 176.0 mV, sigma 15.2 mV) | ff 85 C 0.9 V | extracted slice |
-| margin0 and margin1 at ss, margin1 at ff: mean (sigma), mean less 5 sigma | | 291.7 (32.1), 131.3; 237.6 (9.2), 191.4; 171.3 (5.5), 144.0 mV | | extracted slice |
+| read_access: clock to valid RDATA at 1.08 V | at most 4 ns | 3.78 ns (tt 2.96, sf 2.96, fs 2.98, ff 2.36 ns) | ss -20 C | extracted slice, routed control |
+| pattern: checkerboard, inverse, read-modify-write at 80 MHz, 0.9 V | 0 bits | 0 at all five | every corner | extracted slice, routed control |
+| read_margin_mv: mean less 5 sigma of the margin, 30 samples each | at least 20 mV | 109.7 mV (margin0 at ff: 179.5 mV, sigma 14.0 mV) | ff 85 C 0.9 V | extracted slice |
+| margin0 and margin1 at ss, margin1 at ff: mean (sigma), mean less 5 sigma | | 296.8 (27.3), 160.1; 238.6 (7.8), 199.4; 169.9 (6.6), 136.7 mV | | extracted slice |
 | write_trip_mv: mean less 5 sigma, each side, 30 samples | at least 100 mV | 110.6 mV on the QB side (mean 183.9, sigma 14.7 mV), 141.4 mV on the Q side | ss -20 C 0.9 V | extracted cell |
-| power: array and periphery, a read and a write each cycle at 80 MHz | at most 0.7 mW | 0.386 mW (VDDA 0.109, VDD 0.277 mW) | tt 1.2 V 27 C | extracted slice |
-| standby_leakage: VDDA, clock stopped, worse of two patterns | at most 2 uA | 1.70 uA (VDD 1.78 uA beside it) | ff 1.32 V 85 C | extracted slice |
-| model_agreement: model against the transistor read, worse stored value, 0.9 V | within 15 % | 9.31 % (tt 7.75, ss 6.71, sf 8.27, fs 8.52 %) | ff | model against extracted slice |
-| model_vmin (stretch): supply for 1e-9 per bit and a read end 6 sigma inside the high phase | at most 0.85 V | 0.919 V at ss, bound by timing (tt 0.818, sf 0.846 V; ff and fs at or below 0.80 V, the grid's floor) | ss | model |
-| model_margin (project row): the model's margin, mean less 5 sigma, 0.9 V | at least 20 mV | 93.7 mV (tt 121.6, ss 138.1, sf 115.9, fs 121.8 mV) | ff | model |
+| power: array and periphery, a read and a write each cycle at 80 MHz | at most 0.7 mW | 0.404 mW (VDDA 0.110, VDD 0.293 mW) | tt 1.2 V 27 C | extracted slice |
+| standby_leakage: VDDA, clock stopped, worse of two patterns | at most 2 uA | 1.70 uA (VDD 1.83 uA beside it) | ff 1.32 V 85 C | extracted slice |
+| model_agreement: model against the transistor read, worse stored value, 0.9 V | within 15 % | 9.66 % (tt 8.10, ss 6.99, sf 7.27, fs 8.53 %) | ff | model against extracted slice |
+| model_vmin (stretch): supply for 1e-9 per bit and a read end 6 sigma inside the high phase | at most 0.85 V | 0.906 V at ss, bound by timing (tt 0.809, sf 0.837 V; ff and fs at or below 0.80 V, the grid's floor) | ss | model |
+| model_margin (project row): the model's margin, mean less 5 sigma, 0.9 V | at least 20 mV | 92.0 mV (tt 121.7, ss 138.4, sf 116.1, fs 120.6 mV) | ff | model |
 | logic_bench and logic_reset: failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL in Icarus |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.039 ns, 0.045 ns (worse of setup and hold) | | routed control, stock flow |
-| address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 280 ps (at 0.9 V: 591 ps, no value at ss) | ff | schematic timing and decoders, routed control |
-| reference_slope (project row): REF fall over a '0' bitline's, whole macro | 0.45 to 0.55 | 0.458 to 0.484 | ss | extracted slice |
+| address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 233 ps (at 0.9 V: 483 ps) | ff | schematic timing and decoders, routed control |
+| reference_slope (project row): REF fall over a '0' bitline's, whole macro | 0.45 to 0.55 | 0.454 to 0.479 | ss | extracted slice |
 | reference_slope (slice row): the same on the slice alone, `benches/slice.sp` | 0.45 to 0.55 | 0.479 (ss), 0.499 (tt), 0.517 (ff) | ff | extracted slice |
 | sense_offset_sigma (project row), 30 samples at 0.9 V | at most 6 mV | 4.81 mV (ss: 4.20 mV) | tt | schematic amplifier |
 
-The pattern at ss -20 C 0.9 V fails since the routed control went into the decks. Its clock
-tree and one hold buffer on GO put RWLE 2.5 ns after CLK, and SAE fires 5.15 ns after CLK,
-after the 5 ns high phase has ended, so from the second read on every word reads ffff. The
-other corners fire SAE 2.58 to 3.75 ns after CLK. The model saw the same limit: its read end at
-ss 0.9 V is 5.07 ns, and its vmin at ss (0.919 V) is bound by timing. The row stands in
-`signoff/pending` with the cause and the candidate fixes in `doc/design_notes.rst`.
+The routed control's clock tree and the hold buffer on GO put RWLE 2.5 ns after CLK at ss -20 C
+0.9 V, so SAE rises near the end of the 5 ns high phase. The timing block therefore holds the
+lines released, and SAE high, until about 2.0 ns after CLK falls at ss 0.9 V (0.8 ns at ff 85 C
+1.32 V), and the latches resolve before the precharge starts. RDATA at ss 0.9 V is valid 7.26 ns
+after CLK in the pattern, and the model, which still bounds the read by the 5 ns high phase,
+reads its vmin at ss as 0.906 V, bound by timing (`doc/design_notes.rst`).
 
 The margin bench holds the timing, replica, read decoder, the extracted slice and fifteen dummy
 bitlines, each with its own sense amplifier on REF. The margin is RBL minus REF as ISO crosses
 VDD/2, less the offset of the same amplifier, found by false position on its latch's imbalance
 with both lines driven from sources. Over the thirty samples that in-situ offset has a mean of
-+0.45 mV and a sigma of 3.17 mV at ss, and +0.66 mV and 4.15 mV at ff (`doc/design_notes.rst`).
-The model's own figures at 0.9 V, each from its block simulations at that corner, are in
-`doc/datasheet.rst`, and every error probability in them uses a noise sigma that is an estimate
-from `.noise`.
++1.50 mV and a sigma of 4.59 mV at ss, and +2.45 mV and 5.62 mV at ff (`doc/design_notes.rst`).
+The model's own figures at 0.9 V, each from its block
+simulations at that corner, are in `doc/datasheet.rst`, and every error probability in them uses
+a noise sigma that is an estimate from `.noise`.
 
-The routed control is what ran: in the run folder of the access bench at tt of that run,
-`cells.spice` holds `helda_ctrl` with the clock tree `clknet_0_CLK` (one root and eight leaf
-`sg13g2_buf_4`) and 159 `cparasitic` wire loads, and `helda_slice` as one flat subcircuit of
-451 devices (`xtop.xmac.xs0.xcol_xc0_q` names a cell of column 0).
+The routed control is what ran: in the run folder of the access bench at tt of the sign-off run,
+`cells.spice` holds `helda_ctrl` as 115 cells with the clock tree `clknet_0_CLK` (one root and
+eight leaf `sg13g2_buf_4`) and 156 `cparasitic` wire loads, and `helda_slice` as one flat
+subcircuit of 451 devices (`xtop.xmac.xs0.xcol_xc0_q` names a cell of column 0).
 
 ### The drawn slice
 
@@ -124,7 +122,7 @@ failure stands in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | takes the control through the stock flow, draws the slice, writes the bench decks and runs the whole-macro access bench at tt, reporting each of its two runs as it finishes |
-| `make check` | builds everything from source, runs pytest, then `signoff run` on every configuration in `signoff/`, 286 CPU-minutes on eight loaded cores in the last run (Simulation cost) |
+| `make check` | builds everything from source, runs pytest, then `signoff run` on every configuration in `signoff/`, 145.7 CPU-minutes and 74 minutes on two cores in the sign-off run (Simulation cost) |
 | `make ctrl` | runs the stock OpenROAD flow on `rtl/helda_ctrl.sv` into `build/flow` and writes the routed control with its wire capacitance to `build/ctrl/helda_ctrl.sp`, about 2 CPU-minutes |
 | `make model-sweeps` | runs the model at tt over supply and temperature outside CI and writes `doc/model_sweeps.csv`, about 15 CPU-minutes |
 | `make crossed` | runs the crossed corners outside CI and writes `doc/crossed_corners.rst`, about an hour of CPU |
@@ -187,72 +185,63 @@ a designer could make.
 | the leakage deck without its initial conditions and its guesses on the storage nodes | `helda.toml` | `standby_leakage` |
 | the sense amplifier's tail device drawn without drain contacts | `slice.toml` | LVS |
 
-In the run of commit dd83065 the input-pair, model and logic faults were caught (the model fault
-at every corner, with margins of -97 to -175 mV) and the layout fault failed LVS. The copy of the
-leakage deck without initial conditions fails too, but with a simulator error rather than by its
-figure: every cell starts at the same metastable point and the transient stops at 2.5 ns as they
-all resolve together. `signoff` counts a run without a value as no catch, so that fault stands in
+In the sign-off run the input-pair fault was caught with an offset sigma of 8.25 mV at tt, the
+model fault at every corner with margins of -94 to -177 mV, the logic fault with 280 failures,
+and the layout fault failed LVS. The copy of the leakage deck without initial conditions fails
+too, but with a simulator error rather than by its figure: every cell starts at the same
+metastable point and the transient stops at 2.35 ns as they all resolve together. `signoff` counts a run without a value as no catch, so that fault stands in
 `signoff/pending` as a listed miss.
 
 ## Simulation cost
 
 The whole macro with its routed control holds about 4,700 transistors (1,586 in the control). The
-last whole `.ci/run`, of commit dd83065 on a clean clone with an empty HOME, ran on all eight
-cores of this machine with eight simulations at a time, because a two-core run of it would not
-have finished within the session. It took 285.8 CPU-minutes (284.3 user and 1.6 system, from
-`/usr/bin/time` over `.ci/run`) and 41.7 minutes of wall time up to the end of
-`signoff/helda.toml`, and `signoff/slice.toml` took another 1.2 CPU-minutes. The table is written
-by `python3 -m helda.cost` from that run's logs: each row sums the last "Total elapsed time" that
-ngspice printed in each log, which on a busy machine is wall time of one thread.
+sign-off run, `.ci/run` of commit a7f33fd on a clean clone with an empty HOME, held to two cores
+(`taskset -c 0,1`) of an eight-core machine on which no other simulation ran, took 145.7 CPU-minutes
+(144.8 user and 0.9 system, from `/usr/bin/time` over `.ci/run`) and 74.1 minutes of wall time,
+both configurations included. That is inside the 200 CPU-minute limit and the 180 CPU-minute aim,
+and the model bench with its planted fault took 5.5 CPU-minutes against its 10. The table is
+written by `python3 -m helda.cost build/signoff` from that run's logs: each row sums the last
+"Total elapsed time" that ngspice printed in each log of the bench.
 
-| Bench | Runs | CPU-minutes | CPU a run |
-|---|---|---|---|
-| pattern, 456 ns, 36 cycles, five corners at 0.9 V | 5 | 129.6 | 25.9 min |
-| access, 8 clocked cycles, five corners at their own supply and at 1.08 V | 10 | 72.3 | 7.2 min |
-| margin, 60 mismatch samples at ss and ff, 0.9 V | 60 | 48.6 | 49 s |
-| model, five corners at 0.9 V and at their own supply | 10 | 8.8 | 53 s |
-| power, tt | 1 | 7.3 | 7.3 min |
-| leakage fault (deck without initial conditions), ff | 1 | 4.2 | 4.2 min |
-| model fault, five corners at 0.9 V | 5 | 3.6 | 43 s |
-| sense, 30 samples at tt and ss, 0.9 V | 60 | 2.9 | 3 s |
-| sense fault, the same | 60 | 2.8 | 3 s |
-| leakage, ff, two copies of the macro | 1 | 2.8 | 2.8 min |
-| wtrip, 30 samples at ss, extracted cell | 30 | 0.3 | under 1 s |
-| all ngspice runs | 243 | 283.4 | |
-| flow, synthesis, layout, pytest, Icarus, measurement and `signoff` itself, by difference | | about 2.4 | |
+| Configuration | Bench | Runs | CPU-minutes | CPU-seconds a run |
+|---|---|---|---|---|
+| helda | pattern | 5 | 72.4 | 868.7 |
+| helda | access | 10 | 34.7 | 208.1 |
+| helda | margin | 60 | 20.4 | 20.4 |
+| helda | power | 1 | 4.1 | 244.0 |
+| helda | model | 10 | 3.8 | 22.9 |
+| helda | faults/leakage_no_initial_conditions/run/leakage | 1 | 1.9 | 115.2 |
+| helda | faults/model_reference_strength/run/model | 5 | 1.7 | 20.8 |
+| helda | sense | 60 | 1.3 | 1.3 |
+| helda | faults/sense_input_pair/run/sense | 60 | 1.3 | 1.3 |
+| helda | leakage | 1 | 1.1 | 67.3 |
+| slice | slice | 3 | 0.2 | 3.8 |
+| helda | wtrip | 30 | 0.1 | 0.3 |
+| all | | 246 | 143.1 | |
 
-A second whole `.ci/run`, of commit 3798a16 (the same circuits and benches, with the pending rows
-above), ran the same way and ended with exit 0, `SIGNOFF OPEN` for `signoff/helda.toml` and
-`SIGNOFF PASS` for `signoff/slice.toml`, in 296.9 CPU-minutes and 43.2 minutes of wall time, both
-configurations included. That is above the 200 CPU-minute limit, and the row `cpu_budget` stands
-in `signoff/pending`.
-Part of it is the machine on that day: the unchanged access deck of the previous commit took
-327 s at tt on it, with five cores busy, against 204 s in the two-core reference run of commit
-b100587 (175.5 CPU-minutes in all). The rest is the routed control, whose clock tree and wire
-loads cost the access deck at tt 372 s against 327 s for the synthesised control on the same
-machine at the same time (6,251 against 5,500 Newton iterations), and the model, the logic and
-the flow, which add 12.4, under 0.1 and about 2 CPU-minutes. The model bench with its fault
-takes 12.4 CPU-minutes against its own budget of 10. The margin bench's false-position search
-saved about 9 s a sample at ss and 3 s at ff against the bisection (`doc/design_notes.rst`).
+The other 2.6 CPU-minutes are the flow, synthesis, the layout, pytest, Icarus, the measurements
+and `signoff` itself. The access bench runs its deck twice at ss and sf, once at the corner's
+own supply and once for the 1.08 V rows, and the two runs are the same deck (about 7
+CPU-minutes).
 
-A run on eight busy cores reads higher than one on two quiet cores: the previous commit's run of
-f36d95b took 303.6 CPU-minutes on a loaded machine where the two-core runs took 175.5 and 194.0.
-On a two-core machine this version would take about 140 minutes of wall time at the figures
-above, past CI's 120, so the cost of the whole-macro decks must come down before a release.
+The same machine is not equally fast on every day. The run of commit dd83065, whose decks differ
+only in the timing block and its operating point guesses, took 285.8 CPU-minutes on eight cores, with the access
+deck at tt at 372 s against 219 s in the sign-off run, and `doc/design_notes.rst` records the
+solver options tried then. On a host that slow a two-core run would take about 145 minutes, past
+CI's 120.
 
 ## Status
 
 Every block is in transistors, the control is placed and routed by the stock flow and simulated
 as its routed netlist, and column 0 with the reference column and the cell are drawn, DRC clean,
-LVS matched and simulated after extraction. The model agrees with the transistors within 9.3 %
-at every corner, the control's testbench and reset test pass, and the flow closes with no
-violation and positive slack at both corners. Open, and listed in `signoff/pending`:
+LVS matched and simulated after extraction. Every binding row of the specification is met at
+every corner, the pattern at 0.9 V included. The model agrees with the transistors within 9.7 % at
+every corner, the control's testbench and reset test pass, the flow closes with no violation and
+positive slack at both corners, and the sign-off run took 145.7 CPU-minutes on two cores.
+`signoff/slice.toml` ends in `SIGNOFF PASS`. `signoff/helda.toml` ends in `SIGNOFF OPEN`, because
+one item is open and listed in `signoff/pending`: the planted copy of a deck without initial
+conditions fails with a simulator error rather than by its figure, so `signoff` does not count it
+as caught.
 
-- the pattern at ss 0.9 V, which the routed control's clock tree and GO buffer push past the high
-  phase;
-- the planted copy of a deck without initial conditions, which fails with a simulator error
-  rather than by its figure;
-- the sign-off run's CPU time, 285.8 CPU-minutes on eight loaded cores against 200.
-
-The stretch row `model_vmin` reads 0.919 V at ss, above its 0.85 V, bound by timing. The datasheet
+The stretch row `model_vmin` reads 0.906 V at ss, above its 0.85 V, bound by timing. The datasheet
 is `doc/datasheet.rst`.
