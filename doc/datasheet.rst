@@ -372,5 +372,5 @@ What is not covered
   simulated.
 - The planted copy of a deck without initial conditions fails with a simulator error rather than
   by its figure, so the sign-off tool does not count it as caught.
-- The crossed corners in ``doc/crossed_corners.rst`` were run before the routed control went into
-  the decks and were not run again.
+- The crossed corners in ``doc/crossed_corners.rst`` hold no pattern, power or leakage run, and
+  their cell and sense results come from a pass before the routed control went into the decks.

@@ -101,11 +101,12 @@ subcircuit of 451 devices (`xtop.xmac.xs0.xcol_xc0_q` names a cell of column 0).
 ![Slice layout](doc/slice_layout.png)
 
 The crossed corners (slow and hot, fast and cold, fast and hot at 0.9 V, passives against
-transistors) are run outside CI by `make crossed` and written to `doc/crossed_corners.rst`. They
-were run before the routed control and the false-position search went into the decks, and were
-not run again. No block failed there. The least headroom was the address gap at ff -20 C 1.32 V (230 ps against
-150 ps) and the write trip at ss with best-case passives at 0.9 V (134 mV against 100 mV, ten
-samples).
+transistors) are run outside CI by `make crossed` and written to `doc/crossed_corners.rst`. The
+timing, margin and access blocks there were run again on the circuits of commit a7f33fd, with
+the routed control and the held release. The cell and sense blocks, which hold neither, come
+from an earlier pass. No block failed. The least headroom was the address gap at ff -20 C 1.32 V
+(220 ps against 150 ps) and the write trip at ss with best-case passives at 0.9 V (134 mV against
+100 mV, ten samples), and at ss with best-case passives at 0.9 V SAE rose 4.81 ns after CLK.
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 `signoff/pending` with their reasons. CI prints that list.
