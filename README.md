@@ -44,7 +44,8 @@ on a clean clone of commit a7f33fd with an empty HOME, held to two cores of this
 (`taskset -c 0,1`), called the sign-off run below. It ended with exit 0, `SIGNOFF OPEN`
 for `signoff/helda.toml`, because the planted copy of a deck without initial conditions is a
 listed miss in `signoff/pending`, and `SIGNOFF PASS` for `signoff/slice.toml`. The commits
-after it change only documents, the plots and the layout prerequisite of `make model-sweeps`.
+after it change only documents, the plots, the crossed corners' results outside CI and the
+layout prerequisite of `make model-sweeps`.
 
 | Row | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
