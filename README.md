@@ -39,7 +39,7 @@ Column 0 with the reference column (`helda_slice`) and the cell (`helda_cell`) a
 them (capacitance only), with the other fifteen columns, the replica, the decoders and the timing
 as schematics whose wire loads are taken from the extracted column, and the control as the
 routed netlist of the stock flow with each net's capacitance from its SPEF. The Source column
-names the netlist of the block that sets the figure. All figures come from one run of `.ci/run`
+names the netlist of the block that sets the figure. The table's figures come from one run of `.ci/run`
 on a clean clone of commit a7f33fd with an empty HOME, held to two cores of this machine
 (`taskset -c 0,1`), called the sign-off run below. It ended with exit 0, `SIGNOFF OPEN`
 for `signoff/helda.toml`, because the planted copy of a deck without initial conditions is a
@@ -224,7 +224,9 @@ written by `python3 -m helda.cost build/signoff` from that run's logs: each row 
 The other 2.6 CPU-minutes are the flow, synthesis, the layout, pytest, Icarus, the measurements
 and `signoff` itself. The access bench runs its deck twice at ss and sf, once at the corner's
 own supply and once for the 1.08 V rows, and the two runs are the same deck (about 7
-CPU-minutes).
+CPU-minutes). A later `.ci/run` of commit fab8c9c, whose circuits and benches are the same, on
+seven cores of the same machine ended with exit 0 and the same two verdicts, in 140.2
+CPU-minutes and 23.6 minutes of wall time.
 
 The same machine is not equally fast on every day. The run of commit dd83065, whose decks differ
 only in the timing block and its operating point guesses, took 285.8 CPU-minutes on eight cores, with the access
