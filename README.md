@@ -225,7 +225,7 @@ The other 2.6 CPU-minutes are the flow, synthesis, the layout, pytest, Icarus, t
 and `signoff` itself. The access bench runs its deck twice at ss and sf, once at the corner's
 own supply and once for the 1.08 V rows, and the two runs are the same deck (about 7
 CPU-minutes). A later `.ci/run` of commit fab8c9c, whose circuits and benches are the same, on
-seven cores of the same machine ended with exit 0 and the same two verdicts, in 140.2
+seven cores of the same machine ended with exit 0 and the same two verdicts, in 140.3
 CPU-minutes and 23.6 minutes of wall time.
 
 The same machine is not equally fast on every day. The run of commit dd83065, whose decks differ
