@@ -22,6 +22,79 @@ SMALL_CELLS = {
 }
 
 
+# wire loads of ctrl_routed.json in the flow's SPEF form, written at test time so that no
+# extraction file is committed
+ROUTED_SPEF = """\
+*SPEF "ieee 1481-1999"
+*DESIGN "ctrl_small"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 CLK
+*2 DIN[1]
+*3 net11
+*4 FLAG
+
+*PORTS
+*1 I
+*2 I
+*4 O
+
+*D_NET *1 0.00876445
+*CONN
+*P CLK I
+*I *7:CLK I *D sg13g2_dfrbpq_1
+*CAP
+1 CLK 0.004
+2 *7:CLK 0.00476445
+*RES
+1 CLK *7:CLK 12.5
+*END
+
+*D_NET *2 0.0025
+*CONN
+*P DIN[1] I
+*CAP
+1 DIN[1] 0.0025
+*END
+
+*D_NET state\\[0\\] 0.001234
+*CONN
+*CAP
+1 state\\[0\\] 0.001234
+*END
+
+*D_NET *3 0.004
+*CONN
+*CAP
+1 *3 0.004
+*END
+
+*D_NET *4 0
+*CONN
+*END
+"""
+
+# the faulty copies differ from it in one place each
+BAD_SPEF = {
+    "cut": ROUTED_SPEF[:ROUTED_SPEF.index("*END\n\n*D_NET *4") + 2],
+    "badcap": ROUTED_SPEF.replace("*D_NET *2 0.0025\n", "*D_NET *2 0.00x25\n", 1),
+    "unknown": ROUTED_SPEF.replace("*3 net11\n", "*3 net12\n", 1),
+}
+
+
+def write_spef(folder, name, text):
+    path = folder / f"ctrl_routed_{name}.spef"
+    path.write_text(text)
+    return path
+
+
 def run_writer(netlist, output, *options):
     print(f"running ctrl_spice on {Path(netlist).name}")
     command = [sys.executable, "-m", "helda.ctrl_spice", "--kit", str(KIT_SPICE), *options, str(netlist), str(output)]
@@ -122,8 +195,9 @@ def test_missing_kit_fails(tmp_path):
 @pytest.fixture
 def routed(tmp_path):
     output = tmp_path / "ctrl_routed.sp"
+    spef = write_spef(tmp_path, "good", ROUTED_SPEF)
     result = run_writer(CASES / "ctrl_routed.json", output, "--ports", "CLK EN DIN DOUT FLAG",
-                        "--spef", str(CASES / "ctrl_routed.spef"))
+                        "--spef", str(spef))
     assert result.returncode == 0, result.stderr
     return result, output.read_text()
 
@@ -155,14 +229,15 @@ def test_routed_port_order(routed):
 
 
 @pytest.mark.parametrize("spef, message", [
-    ("ctrl_routed_cut.spef", "cut short"),
-    ("ctrl_routed_badcap.spef", "cannot read the capacitance of DIN[1]"),
-    ("ctrl_routed_unknown.spef", "net12 is not a net"),
-    ("ctrl_routed_missing.spef", "cannot read SPEF"),
+    ("cut", "cut short"),
+    ("badcap", "cannot read the capacitance of DIN[1]"),
+    ("unknown", "net12 is not a net"),
+    ("missing", "cannot read SPEF"),
 ])
 def test_bad_spef_fails(tmp_path, spef, message):
     output = tmp_path / "out.sp"
-    result = run_writer(CASES / "ctrl_routed.json", output, "--spef", str(CASES / spef))
+    path = write_spef(tmp_path, spef, BAD_SPEF[spef]) if spef in BAD_SPEF else tmp_path / "ctrl_routed_missing.spef"
+    result = run_writer(CASES / "ctrl_routed.json", output, "--spef", str(path))
     assert result.returncode != 0
     assert message in result.stderr
     assert not output.exists()
