@@ -97,7 +97,9 @@ finish within the high phase, and the bitlines are precharged in the low phase.
 At ss -20 C 0.9 V the read runs past the falling edge. The timing block keeps the bitlines
 released and the sense amplifiers enabled until about 2.0 ns after CLK falls (0.8 ns at ff 85 C
 1.32 V), so the sense amplifiers resolve before the precharge starts, and RDATA is valid 7.3 ns
-after the rising edge.
+after the rising edge. The hold times come from copies of the pattern deck at ss and of the
+access deck at ff (extracted slice, routed control) and are given in the design notes, and the
+7.3 ns from the sign-off run's pattern at ss 0.9 V (extracted).
 
 A read of the address that is written in the same cycle returns the new word (write-through).
 RDATA is not held across cycles without a read. In such a cycle it shows the last word read or,

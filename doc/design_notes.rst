@@ -561,25 +561,24 @@ of bit 5 resolves fully. ``signoff sim signoff/helda.toml access --corner ff`` t
 The model still bounds the read end by the 5 ns high phase, so it does not count the stretch:
 its read end at ss 0.9 V is 4.89 ns and its vmin at ss 0.906 V, bound by timing.
 
-In the sign-off run of commit a7f33fd (two cores of the same machine) the pattern read no wrong
-bit at any corner at 0.9 V, with the address gap at 0.9 V between 483 ps (ff) and 990 ps (ss).
-At 1.08 V the address gap at ff was 330 ps and read_access at ss 3.78 ns, against 3.87 ns
-before the change.
+In the sign-off run of commit a7f33fd (two cores of the same machine, extracted slice, routed
+control) the pattern read no wrong bit at any corner at 0.9 V, with the address gap at 0.9 V
+between 483 ps (ff) and 990 ps (ss). At 1.08 V the address gap at ff was 330 ps and read_access
+at ss 3.78 ns, against 3.87 ns before the change.
 
 In-situ offset with the held release
 ------------------------------------
 
-With the held release the margin bench's in-situ offset over thirty samples has a mean of
-+1.50 mV and a sigma of 4.59 mV at ss -20 C 0.9 V, and +2.45 mV and 5.62 mV at ff 85 C 0.9 V
-(sign-off run of commit a7f33fd), against +0.45 and 3.17 mV and +0.66 and 4.15 mV before. The
-search reads the latch's imbalance as CLK falls. With the earlier timing block ISO crossed
+With the held release the margin bench's in-situ offset over thirty samples has a mean of +1.50
+mV and a sigma of 4.59 mV at ss -20 C 0.9 V, and +2.45 mV and 5.62 mV at ff 85 C 0.9 V (sign-off
+run of commit a7f33fd, extracted slice), against +0.45 and 3.17 mV and +0.66 and 4.15 mV before.
+The search reads the latch's imbalance as CLK falls. With the earlier timing block ISO crossed
 VDD/2 only 1.2 ns before that instant at ss (4.78 against 6 ns in the deck), and with no input
 from the sources the imbalance there was still 14 and 57 mV on the two samples below, so the
 search found the input at which the latch was balanced at CLK fall, not the one at which it
-decides.
-Two samples were searched again on copies of their decks, once with the earlier timing block at
-CLK fall and once with the present one 1.5 ns after CLK fall, where the latch has resolved to
-the rails:
+decides. Two samples were searched again on copies of their decks, once with the earlier timing
+block at CLK fall and once with the present one 1.5 ns after CLK fall, where the latch has
+resolved to the rails:
 
 .. list-table::
    :header-rows: 1

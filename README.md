@@ -69,17 +69,20 @@ layout prerequisite of `make model-sweeps`.
 | sense_offset_sigma (project row), 30 samples at 0.9 V | at most 6 mV | 4.81 mV (ss: 4.20 mV) | tt | schematic amplifier |
 
 The routed control's clock tree and the hold buffer on GO put RWLE 2.5 ns after CLK at ss -20 C
-0.9 V, so SAE rises near the end of the 5 ns high phase. The timing block therefore holds the
-lines released, and SAE high, until about 2.0 ns after CLK falls at ss 0.9 V (0.8 ns at ff 85 C
-1.32 V), and the latches resolve before the precharge starts. RDATA at ss 0.9 V is valid 7.26 ns
-after CLK in the pattern, and the model, which still bounds the read by the 5 ns high phase,
-reads its vmin at ss as 0.906 V, bound by timing (`doc/design_notes.rst`).
+0.9 V (a three-cycle copy of the pattern deck of commit dd83065's run, extracted slice, routed
+control), so SAE rises near the end of the 5 ns high phase. The timing block therefore holds the
+lines released, and SAE high, until about 2.0 ns after CLK falls at ss 0.9 V (the same cut deck)
+and 0.8 ns at ff 85 C 1.32 V (a copy of the access deck), and the latches resolve before the
+precharge starts. RDATA at ss 0.9 V is valid 7.26 ns after CLK in the pattern of the sign-off run
+(extracted slice), and the model, which still bounds the read by the 5 ns high phase, reads its
+vmin at ss as 0.906 V in the same run, bound by timing (`doc/design_notes.rst`).
 
 The margin bench holds the timing, replica, read decoder, the extracted slice and fifteen dummy
 bitlines, each with its own sense amplifier on REF. The margin is RBL minus REF as ISO crosses
 VDD/2, less the offset of the same amplifier, found by false position on its latch's imbalance
-with both lines driven from sources. Over the thirty samples that in-situ offset has a mean of
-+1.50 mV and a sigma of 4.59 mV at ss, and +2.45 mV and 5.62 mV at ff (`doc/design_notes.rst`).
+with both lines driven from sources. Over the thirty samples of the sign-off run (extracted
+slice) that in-situ offset has a mean of +1.50 mV and a sigma of 4.59 mV at ss, and +2.45 mV and
+5.62 mV at ff (`doc/design_notes.rst`).
 The model's own figures at 0.9 V, each from its block
 simulations at that corner, are in `doc/datasheet.rst`, and every error probability in them uses
 a noise sigma that is an estimate from `.noise`.
@@ -106,8 +109,9 @@ transistors) are run outside CI by `make crossed` and written to `doc/crossed_co
 timing, margin and access blocks there were run again on the circuits of commit a7f33fd, with
 the routed control and the held release. The cell and sense blocks, which hold neither, come
 from an earlier pass. No block failed. The least headroom was the address gap at ff -20 C 1.32 V
-(220 ps against 150 ps) and the write trip at ss with best-case passives at 0.9 V (134 mV against
-100 mV, ten samples), and at ss with best-case passives at 0.9 V SAE rose 4.81 ns after CLK.
+(220 ps against 150 ps, timing bench, schematic timing with the routed control) and the write
+trip at ss with best-case passives at 0.9 V (134 mV against 100 mV, ten samples, extracted cell),
+and at ss with best-case passives at 0.9 V SAE rose 4.81 ns after CLK (timing bench).
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 `signoff/pending` with their reasons. CI prints that list.
