@@ -33,7 +33,7 @@ benches:
 
 # solve each deck's operating point again from the newer of the last sign-off's run and the last
 # `signoff sim` of that bench, after a netlist change
-NODESET_RUNS := access/tt pattern/tt_vdd_0.9 power/tt leakage/ff margin/ss_vdd_0.9_sample_1
+NODESET_RUNS := access/tt pattern/tt_vdd_0.9 edge/tt_vdd_0.9 power/tt leakage/ff margin/ss_vdd_0.9_sample_1
 nodesets:
 	@set -e; for run in $(NODESET_RUNS); do bench=$${run%%/*}; \
 	  folder=build/signoff/helda/spec/$$run; sim=build/signoff/helda.sim.$$bench/spec/$$run; \

@@ -275,7 +275,17 @@ picks, and VDDA of the two copies then reads 1.01 and 1.37 uA (sparse) and 1.61 
 (50 ps step), inside the 2 uA limit, and 2.90 and 3.69 uA only with ``trap``, whose VDD still
 reads 22.6 uA at 45 ns. Without initial conditions the leakage figure is not defined, and the
 deck's check, which review case R6 asks for, is what stops such a run. The fault therefore
-stays a listed miss, and the deck keeps its check and its options.
+stayed a listed miss, and the deck kept its check and its options.
+
+The check is now the figure. The leakage deck sets a breakpoint at 0.5 ns (``stop when``), well
+before cells at a metastable point resolve, writes Q - QB of all 512 cells up to it to
+``start.txt``, and resumes the transient only if every cell has held its written value by more
+than VDD/2 throughout. ``helda.measure`` counts the cells that have not (``start_errors``), and
+the project row ``leakage_start`` holds it at 0. Where the check fails the deck stops there
+without an error, and the leakage figures are left out, so ``standby_leakage`` fails for want of
+a value. The planted copy, the same patch written again from the new deck, then reads
+``start_errors = 512`` at ff and fails ``leakage_start`` by its figure (``signoff sim`` of the
+patched copy, extracted slice), and the good deck reads 0 and 1.70 uA as before.
 
 Bench switch between the timing and the read decoder
 ----------------------------------------------------
@@ -649,3 +659,37 @@ CPU-minutes (``/usr/bin/time`` over ``.ci/run`` on six cores). The sign-off run 
 a7f33fd, held to two cores with nothing else running, took 145.7 CPU-minutes for both
 configurations and 74.1 minutes of wall time. No change to the decks was needed to meet the
 budget on that day, and a host as slow as the one of dd83065 would still miss it.
+
+Inputs captured a cycle early
+-----------------------------
+
+The routed control's clock tree (a root ``sg13g2_buf_4`` and eight leaf buffers) delays its
+flops' clock, and the SDC let the flow assume that every input changes at least 1.0 ns after the
+edge, as the benches drove them. An input that a chip's own flop changes at the rising edge
+then reaches a flop before its delayed clock does, and the flop takes the next cycle's value. A
+deck whose inputs all change as CLK rises (``benches/edge.sp``, six cycles) read 48 of its 64
+bits wrong at tt 0.9 V with that control: each read returned the word of the cycle after it, two
+writes were lost because WEN was taken low a cycle early, and the write-through returned the
+next cycle's data (``signoff sim signoff/helda.toml edge --corner tt --at vdd=0.9`` on a copy
+of the tree with the earlier SDC, extracted slice).
+
+The SDC now gives every input a minimum delay of 0, so the flow repairs hold on the input
+paths. It put 87 ``sg13g2_buf_1`` on them, two to four an input, and the control grew from 115
+cells and 1,586 transistors to 201 cells and 1,930. GO, the clock tree and the outputs are as
+before, so the read access at ss 1.08 V (3.77 ns) and the address gap at ff (231 ps) hardly moved
+(``signoff sim`` of the access bench at ss and ff, extracted slice). The same edge deck then read
+every bit right at all five corners at 0.9 V. The kit's delay cells stay out of the flow,
+because its hold repair would reach for them on GO too, where one held the access past 4 ns
+before (routed control and the access time, above).
+
+Low phase of the clock
+----------------------
+
+The timing block holds the read release about 2.0 ns past CLK fall at ss 0.9 V, so the precharge
+gets what is left of the low phase and the next cycle's clock-to-RWLE delay. The pin table
+therefore bounds the low phase at 5 ns, which at 80 MHz allows a high phase of 5 to 7.5 ns. The
+pattern at ss -20 C 0.9 V with a 7.5 ns high phase read every bit right, with RDATA valid
+7.26 ns after CLK and an address gap of 962 ps (``make long-high``, which writes the pattern
+deck with that high phase and runs it by ``signoff sim crossed/long_high.toml``, extracted slice,
+routed control with the input hold buffers, 1,231 s of ngspice CPU). The same deck with a 5 ns
+high phase gave 0 errors and 7.26 ns as well.

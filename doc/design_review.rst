@@ -7,7 +7,8 @@ test or run that now covers it. A second review added cases S1 to S5, a review o
 cut, which read every block and reran a few benches, added C1 to C7, and a review of the plan's
 model, control logic, flow and budgets added T1 to T5. The read release held past CLK fall,
 added once the routed control was in the decks, was worked through the same way and added U1
-and U2. Where the part that a fix needs is not built yet, the row says so, and the part stands
+and U2. A run at conditions that the benches did not use, inputs that change at the clock edge,
+added H1. Where the part that a fix needs is not built yet, the row says so, and the part stands
 in ``signoff/pending``.
 
 Findings
@@ -75,11 +76,12 @@ Findings
        ``uic``.
      - ``helda.measure`` fails any access or pattern run in which a cell holds less than VDD/2
        between Q and QB (``weak_cells``) or does not start from the pattern (``start_errors``),
-       and the margin and leakage decks stop when their probed cells start wrong. The planted
-       fault ``tests/faults/leakage_no_initial_conditions.patch`` removes the leakage deck's
-       ``.ic`` lines and the operating point guesses on its storage nodes. The copy fails, but
-       with a simulator error rather than by its figure, so signoff does not count it as caught
-       and it stands in ``signoff/pending`` as a listed miss (design notes).
+       and the margin deck stops when its read cells start wrong. The leakage deck pauses at
+       0.5 ns and counts the cells that have not held their written value (``start_errors``,
+       project row ``leakage_start``). The planted fault
+       ``tests/faults/leakage_no_initial_conditions.patch`` removes the leakage deck's ``.ic``
+       lines and the operating point guesses on its storage nodes, and fails ``leakage_start``
+       with 512 cells.
    * - R7
      - The whole macro with its control costs about 45 s of CPU a simulated cycle, so a
        37-cycle pattern run exceeds a 30-minute limit.
@@ -258,13 +260,29 @@ Findings
      - ``pattern`` at 0.9 V at every corner; ``access`` address gap at ff.
    * - U2
      - The held release starts the precharge up to 2.0 ns into the low phase, and the pin table
-       allows a high phase longer than 5 ns, which shortens the low phase. At 80 MHz with a 5 ns
-       high phase the lines have 5.5 ns to precharge at ss 0.9 V.
+       allowed a high phase longer than 5 ns with no bound on the low phase. At 80 MHz with a
+       5 ns high phase the lines have 5.5 ns to precharge at ss 0.9 V.
      - minor
-     - None in the circuit. The datasheet states that the benches run a 5 ns high phase and that
-       a longer one was not simulated.
-     - ``pattern`` at 0.9 V reads inverse words in consecutive cycles with a 5 ns high phase; a
-       longer high phase is not run.
+     - The pin table bounds the low phase at 5 ns, so at 80 MHz the high phase is 5 to 7.5 ns.
+     - ``pattern`` at 0.9 V with a 5 ns high phase at every corner; ``make long-high`` runs the
+       pattern at ss -20 C 0.9 V with a 7.5 ns high phase outside CI, recorded in the design
+       notes.
+   * - H1
+     - The routed control's clock tree delays its flops' clock, so an input that changes 0.2 ns
+       after the rising edge of CLK is captured at that same edge at tt and ss 0.9 V. With inputs
+       changing 0.3 ns after the edge, as a chip's own flops on the same clock would change them,
+       a deck of writes, reads and write-throughs gave hundreds of bit errors at tt, ss and sf
+       0.9 V. Every bench changed its inputs 1 ns after the edge, and the pin table stated no hold
+       time.
+     - fatal
+     - The control's SDC gives every input a minimum delay of 0, so the flow repairs hold on the
+       input paths with buffers, and GO, the clock and the outputs keep their timing. Setup and
+       hold of each input are measured on the routed control's transistors and stated in the pin
+       table.
+     - ``edge`` (project row ``edge_inputs``): every input changes as CLK rises, with writes,
+       reads of the word written the cycle before, a write-through and cycles with REN or WEN
+       low, no bit error at 0.9 V at every corner; ``flow`` hold slack at both corners;
+       ``make pin-timing`` for setup and hold.
 
 Repairs
 -------

@@ -9,11 +9,11 @@ create_clock -name clk -period $period [get_ports CLK]
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
-# inputs, changed from 1 ns after the edge as in the benches
+# inputs, which a chip's own flops on the same clock may change at the edge itself
 set ins [get_ports {RST_N REN RADDR[*] WEN WADDR[*] WDATA[*]}]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X $ins
 set_input_delay -clock clk -max 2.5 $ins
-set_input_delay -clock clk -min 1.0 $ins
+set_input_delay -clock clk -min 0.0 $ins
 
 # read word from the macro, valid well inside the 4 ns access
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports Q[*]]

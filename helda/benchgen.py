@@ -3,12 +3,14 @@
 # Writes the whole-macro decks (access, pattern, power, leakage) and their schedules
 # under benches/. Run as `python3 -m helda.benchgen` (make benches).
 
+import argparse
 import json
 import sys
 from pathlib import Path
 
 PERIOD_NS = 12.5
 HIGH_NS = 5.0
+LOW_MIN_NS = 5.0
 EDGE_NS = 0.1
 SOURCE_OHMS = "1k"
 INPUT_DELAY_NS = 1.0
@@ -16,6 +18,8 @@ END_MARGIN_NS = 1.0
 GRID_NS = 0.25
 # the quiet parts of a cycle need no finer step, and it saved 10 % of the iterations
 MAX_STEP_NS = 1.0
+# the leakage deck's start check, well before cells at a metastable point resolve
+START_CHECK_NS = 0.5
 
 # margin bench's offset search
 SEARCH_RUNS = 7
@@ -65,16 +69,20 @@ def initial_pattern(row):
 
 
 class Cycle:
-    def __init__(self, edge, read=None, write=None, expect=None, label=""):
+    def __init__(self, edge, read=None, write=None, expect=None, label="", idle_read=None, idle_write=None):
         self.edge = edge
         self.read = read
         self.write = write
         self.expect = expect
         self.label = label
 
+        # address and data on a disabled port, which a chip's own flops may still move
+        self.idle_read = idle_read
+        self.idle_write = idle_write
+
 
 class Stimulus:
-    """Piecewise-linear inputs that change INPUT_DELAY_NS after each clock edge."""
+    """Piecewise-linear inputs, each through the source resistance."""
 
     def __init__(self):
         self.levels = {}
@@ -114,17 +122,19 @@ def top_instance(name, suffix, supplies):
             f"{data('wdata')} {data('rdata')} {supplies} 0 helda_top")
 
 
-def drive_cycles(stimulus, cycles, suffix="", data_of=None):
+def drive_cycles(stimulus, cycles, suffix="", data_of=None, delay=INPUT_DELAY_NS):
     # inputs of a cycle change one input delay after the edge before it
     for cycle in cycles:
-        change = max(0.5, cycle.edge - PERIOD_NS + INPUT_DELAY_NS)
+        change = max(0.5, cycle.edge - PERIOD_NS + delay)
         stimulus.set(f"ren{suffix}", change, 1 if cycle.read is not None else 0)
         stimulus.set(f"wen{suffix}", change, 1 if cycle.write is not None else 0)
-        if cycle.read is not None:
+        read = cycle.read if cycle.read is not None else cycle.idle_read
+        if read is not None:
             for bit in range(4):
-                stimulus.set(f"raddr{bit}{suffix}", change, (cycle.read >> bit) & 1)
-        if cycle.write is not None:
-            row, word = cycle.write
+                stimulus.set(f"raddr{bit}{suffix}", change, (read >> bit) & 1)
+        write = cycle.write if cycle.write is not None else cycle.idle_write
+        if write is not None:
+            row, word = write
             if data_of is not None:
                 word = data_of(word)
             for bit in range(4):
@@ -166,11 +176,11 @@ def hold_times(cycles, end):
     return sorted(set(round(t / GRID_NS) * GRID_NS for t in times))
 
 
-def function_deck(name, title, cycles, end, pattern, reset_pulses=()):
+def function_deck(name, title, cycles, end, pattern, reset_pulses=(), delay=INPUT_DELAY_NS):
     top = "xtop"
     macro = f"{top}.xmac"
     stimulus = Stimulus()
-    drive_cycles(stimulus, cycles)
+    drive_cycles(stimulus, cycles, delay=delay)
 
     lines = header(title)
     lines += ["", "* clock, reset and inputs through the source resistance"]
@@ -282,6 +292,23 @@ def pattern_cycles():
     return cycles, edge + END_MARGIN_NS
 
 
+def edge_cycles():
+    # Consecutive cycles drive complementary addresses and data, so that an input flop which
+    # takes the next cycle's value at the edge shows as a wrong word.
+    edges = [5.0 + k * PERIOD_NS for k in range(6)]
+    plan = [
+        (None, (5, 0x5A5A), None, "read disabled", 10, None),
+        (5, (10, 0xA5A5), 0x5A5A, "word written the cycle before", None, None),
+        (10, None, 0xA5A5, "write disabled", None, (5, 0x5A5A)),
+        (5, (5, 0xC3C3), 0xC3C3, "write-through", None, None),
+        (None, (10, 0x3C3C), None, "read disabled after write-through", 10, None),
+        (10, None, 0x3C3C, "word written the cycle before, write disabled", None, (5, 0xC3C3)),
+    ]
+    cycles = [Cycle(edge, read, write, expect, label, idle_read, idle_write)
+              for edge, (read, write, expect, label, idle_read, idle_write) in zip(edges, plan)]
+    return cycles, edges[-1] + PERIOD_NS + END_MARGIN_NS
+
+
 def access_deck():
     cycles, end, pulses = access_cycles()
     lines, schedule = function_deck("access", "HELDA access: clock to read data, whole register file with control",
@@ -296,6 +323,16 @@ def pattern_deck():
     cycles, end = pattern_cycles()
     return function_deck("pattern", "HELDA pattern: checkerboard, inverse and read-modify-write at 80 MHz",
                          cycles, end, checkerboard)
+
+
+def edge_deck():
+    cycles, end = edge_cycles()
+    lines, schedule = function_deck("edge", "HELDA inputs at the clock edge: every input changes as CLK rises",
+                                    cycles, end, initial_pattern, delay=0.0)
+
+    # the access and pattern decks time the address gap, and a missed write here is a wrong word
+    del schedule["gap_cycles"], schedule["write_edges_ns"]
+    return lines, schedule
 
 
 def power_deck():
@@ -351,18 +388,42 @@ def leakage_deck():
     lines += [top_instance("B", "_b", "vdda_b vdd_b vddl")]
     lines += initial_conditions("xa", lambda row: 0x0000)
     lines += initial_conditions("xb", lambda row: 0xFFFF)
-    probes = [(top, row, column) for top in ("xa", "xb") for row in (0, 15) for column in (0, 15)]
-    cells = [f"v({cell_node(top, row, column, 'q')})" for top, row, column in probes]
-    lines += ["", f".tran {GRID_NS}n {end}n 0 {MAX_STEP_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames",
-              "save i(vdda) i(vdd) i(vdda_b) i(vdd_b) v(vdd) " + " ".join(cells), "run", "rusage all",
-              "wrdata wave.txt i(vdda) i(vdd) i(vdda_b) i(vdd_b)", "",
-              "* A failed operating point drops the initial conditions, so check the corner cells.",
-              f"let sum_a = ({' + '.join(c + '[0]' for c in cells[:4])}) / v(vdd)[0]",
-              f"let sum_b = ({' + '.join(c + '[0]' for c in cells[4:])}) / v(vdd)[0]",
-              "if sum_a > 0.4 or sum_b < 3.6",
-              "  echo \"error: the cells did not start from their initial conditions\"",
-              "  quit 1",
-              "end", ".endc", ".end"]
+    words = {"a": 0x0000, "b": 0xFFFF}
+    starts = []
+    checks = []
+    saves = ["i(vdda)", "i(vdd)", "i(vdda_b)", "i(vdd_b)", "v(vdd)"]
+    for copy, word in words.items():
+        for row in range(ROWS):
+            for column in range(BITS):
+                q, qb = (f"v({cell_node('x' + copy, row, column, net)})" for net in ("q", "qb"))
+                name = f"start_{copy}_r{row}c{column}"
+                saves += [q, qb]
+                starts.append(f"let {name} = {q} - {qb}")
+                # a cell is off its value if it ever comes within VDD/2 of the other state
+                if (word >> column) & 1:
+                    checks.append(f"(vecmin({name}) lt half)")
+                else:
+                    checks.append(f"(vecmax({name}) gt -half)")
+    names = [line.split()[1] for line in starts]
+    lines += ["", f".tran {GRID_NS}n {end}n 0 {MAX_STEP_NS}n", "", ".control", "set wr_singlescale", "set wr_vecnames", "",
+              "* Pause at the start check, before cells left at a metastable point resolve and stop the",
+              "* transient, so that the check is a figure even for a deck without its initial conditions.",
+              f"stop when time > {START_CHECK_NS}n",
+              _wrap("save", saves),
+              "run", "",
+              "* count the cells that do not hold their written value",
+              "let half = v(vdd)[0] / 2"]
+    lines += starts
+    lines += [_wrap("wrdata start.txt", names), "let start_bad = 0"]
+    lines += [f"let start_bad = start_bad + {' + '.join(checks[k:k + 16])}" for k in range(0, len(checks), 16)]
+    lines += ["if start_bad = 0",
+              "  delete 1",
+              "  resume",
+              "else",
+              "  echo \"start check: $&start_bad cells off their written value, so the transient stops here\"",
+              "end",
+              "rusage all",
+              "wrdata wave.txt i(vdda) i(vdd) i(vdda_b) i(vdd_b)", ".endc", ".end"]
     schedule = {
         "bench": "leakage",
         "end_ns": end,
@@ -370,6 +431,7 @@ def leakage_deck():
         "patterns": [{"label": "qb_high", "ivdda": "i(vdda)", "ivdd": "i(vdd)"},
                      {"label": "qb_low", "ivdda": "i(vdda_b)", "ivdd": "i(vdd_b)"}],
         "window_ns": [35.0, end],
+        "start_check": {"time_ns": START_CHECK_NS, "words": words},
     }
     return lines, schedule
 
@@ -573,6 +635,7 @@ def margin_deck():
 DECKS = {
     "access": access_deck,
     "pattern": pattern_deck,
+    "edge": edge_deck,
     "power": power_deck,
     "leakage": leakage_deck,
     "margin": margin_deck,
@@ -589,16 +652,26 @@ def with_nodesets(name, lines):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    out = Path(argv[0]) if argv else Path("benches")
+    global HIGH_NS
+    parser = argparse.ArgumentParser(description="write the generated bench decks and their schedules")
+    parser.add_argument("out", nargs="?", default="benches")
+    parser.add_argument("--high-ns", type=float, default=HIGH_NS, help="high phase of the clock")
+    parser.add_argument("--only", choices=sorted(DECKS), help="write this deck alone")
+    args = parser.parse_args(argv)
+    if not HIGH_NS <= args.high_ns <= PERIOD_NS - LOW_MIN_NS:
+        parser.error(f"the pin table allows a high phase of {HIGH_NS:g} to {PERIOD_NS - LOW_MIN_NS:g} ns at 80 MHz")
+    HIGH_NS = args.high_ns
+    out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, build in DECKS.items():
+        if args.only and name != args.only:
+            continue
         lines, schedule = build()
         lines = with_nodesets(name, lines)
         deck = out / f"{name}.sp"
         deck.write_text("\n".join(lines) + "\n")
         (out / f"{name}.json").write_text(json.dumps(schedule, indent=1) + "\n")
-        print(f"benchgen: wrote {deck} and its schedule")
+        print(f"benchgen: wrote {deck} and its schedule, high phase {HIGH_NS:g} ns")
     return 0
 
 

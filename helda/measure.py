@@ -12,6 +12,7 @@ import numpy as np
 WAVE_FILE = "wave.txt"
 CELLS_FILE = "cells.txt"
 OFFSET_FILE = "offset.txt"
+START_FILE = "start.txt"
 
 NS = 1e-9
 PS = 1e-12
@@ -27,6 +28,7 @@ MIN_SLOPE_FALL_V = 0.01
 
 LABEL = re.compile(r"[a-z0-9_]+")
 CELL_NAME = re.compile(r"hold_r(\d+)c(\d+)")
+START_NAME = re.compile(r"start_([a-z])_r(\d+)c(\d+)")
 VOS_LINE = re.compile(r"^\s*vos\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
@@ -283,7 +285,7 @@ def sample_time(waves, clk, edge, period, vdd):
 
 # Read data
 
-def measure_reads(waves, schedule, vdd, report):
+def measure_reads(waves, schedule, vdd, report, timed=True):
     clk = net(schedule, "clk")
     rdata = net_list(schedule, "rdata")
     period = need(schedule, "period_ns", "number") * NS
@@ -332,6 +334,8 @@ def measure_reads(waves, schedule, vdd, report):
         report.progress(text)
 
     report.figure("bit_errors", errors)
+    if not timed:
+        return
 
     # require both data values on every bit
     never0 = [str(bit) for bit in range(width) if 0 not in correct[bit]]
@@ -468,7 +472,7 @@ def check_start(cells, schedule, time, report):
 
 # Benches
 
-def read_bench(directory, schedule, vdd, report, checks_required):
+def read_bench(directory, schedule, vdd, report, checks_required, timed=True):
     has_gaps = "gap_cycles" in schedule or "write_edges_ns" in schedule
     has_slope = "slope_read_ns" in schedule
     if checks_required:
@@ -489,7 +493,7 @@ def read_bench(directory, schedule, vdd, report, checks_required):
     waves = read_waves(directory / WAVE_FILE, columns, schedule["end_ns"] * NS)
     report.progress(f"{waves.path.name}: {len(waves.time)} rows, {len(waves.names) - 1} columns")
 
-    measure_reads(waves, schedule, vdd, report)
+    measure_reads(waves, schedule, vdd, report, timed)
     if has_gaps:
         measure_gaps(waves, schedule, vdd, report)
     if has_slope:
@@ -502,6 +506,15 @@ def bench_access(directory, schedule, vdd, report):
 
 def bench_pattern(directory, schedule, vdd, report):
     read_bench(directory, schedule, vdd, report, checks_required=False)
+
+
+# The edge deck counts wrong bits only, so that a race at the input flops shows as its figure
+# rather than as a read or wordline that the access and gap checks could not time.
+def bench_edge(directory, schedule, vdd, report):
+    for key in ("gap_cycles", "write_edges_ns", "slope_read_ns"):
+        if key in schedule:
+            raise MeasureError(f"schedule of the edge deck holds {key}, which it does not measure")
+    read_bench(directory, schedule, vdd, report, checks_required=False, timed=False)
 
 
 def bench_power(directory, schedule, vdd, report):
@@ -518,7 +531,42 @@ def bench_power(directory, schedule, vdd, report):
     report.figure("p_mw", power_vdda + power_vdd)
 
 
+# The leakage deck pauses at its start check and goes on only if every cell holds its written
+# value, because cells left at a metastable point resolve together and stop the transient. Its
+# start.txt holds Q - QB of every cell (start_<copy>_r<row>c<column>) up to the check.
+def leakage_start(directory, schedule, vdd, report):
+    check = need(schedule, "start_check", "object")
+    time = check_kind(check.get("time_ns"), "start_check time_ns", "number")
+    words = check_kind(check.get("words"), "start_check words", "object")
+    starts = read_waves(directory / START_FILE, [], time * NS)
+    if len(starts.names) < 2:
+        raise MeasureError(f"{starts.path} holds no cell columns")
+    wrong = []
+    for name in starts.names[1:]:
+        match = START_NAME.fullmatch(name)
+        if not match:
+            raise MeasureError(f"{starts.path.name}: column {name} is not start_<copy>_r<row>c<column>")
+        copy, column = match.group(1), int(match.group(3))
+        if copy not in words:
+            raise MeasureError(f"start_check words has no copy {copy}")
+        word = check_kind(words[copy], f"start_check word of copy {copy}", "number")
+        values = starts[name][starts.time <= time * NS * (1 + 1e-6)]
+        held = values.min() >= vdd / 2 if (int(word) >> column) & 1 else values.max() <= -vdd / 2
+        if not held:
+            wrong.append(name)
+    report.progress(f"{len(starts.names) - 1} cells checked up to {time:g} ns")
+    report.figure("start_errors", len(wrong))
+    if wrong:
+        report.progress(f"{len(wrong)} cells do not hold their written value, first {wrong[0]}")
+    return len(wrong)
+
+
 def bench_leakage(directory, schedule, vdd, report):
+    # A start check that fails is the figure start_errors, and the deck then runs no further, so
+    # the leakage figures are left out and the rows that need them fail for want of a value.
+    if leakage_start(directory, schedule, vdd, report):
+        report.progress("the deck stopped at its start check, so no leakage is measured")
+        return
     window = [time * NS for time in need(schedule, "window_ns", "window")]
     patterns = need(schedule, "patterns", "list")
     if not patterns:
@@ -610,6 +658,7 @@ def bench_wtrip(directory, schedule, vdd, report):
 BENCHES = {
     "access": bench_access,
     "pattern": bench_pattern,
+    "edge": bench_edge,
     "power": bench_power,
     "leakage": bench_leakage,
     "margin": bench_margin,

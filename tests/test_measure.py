@@ -70,6 +70,8 @@ class Case:
         self.vdd = vdd
         self.cells = None
         self.offset = None
+        self.starts = None
+        self.starts_end_ns = None
 
     def write(self, tmp_path):
         run = tmp_path / "run"
@@ -79,6 +81,8 @@ class Case:
             write_wrdata(run / "cells.txt", self.cells, self.end_ns, step_ns=1.0)
         if self.offset is not None:
             (run / "offset.txt").write_text(self.offset)
+        if self.starts is not None:
+            write_wrdata(run / "start.txt", self.starts, self.starts_end_ns, step_ns=0.05)
         schedule = tmp_path / f"{self.bench}.json"
         schedule.write_text(json.dumps(self.schedule, indent=1))
         return run, schedule
@@ -163,7 +167,7 @@ def access_case(bench="access", vdd=VDD, words=WORDS, delays=None, glitches=None
         "slope_read_ns": PERIOD * 4,
         "hold_ns": HOLD_NS,
     }
-    if bench == "pattern":
+    if bench in ("pattern", "edge"):
         for key in ("gap_cycles", "write_edges_ns", "slope_read_ns"):
             del schedule[key]
     case = Case(bench, schedule, waves, end_ns, vdd)
@@ -267,6 +271,32 @@ def test_pattern_without_project_checks(tmp_path, monkeypatch, capsys):
     result = run_inline(case, tmp_path, monkeypatch, capsys)
     assert result.code == 0, result.errors
     assert set(result.figures) == {"t_access_ns", "bit_errors", "weak_cells"}
+
+
+def test_edge_counts_wrong_bits_only(tmp_path, monkeypatch, capsys):
+    # the third read returns the fourth word, as a flop that takes the next cycle's address would
+    words = [WORDS[0], WORDS[1], WORDS[3], WORDS[3]]
+    case = access_case(bench="edge", words=words)
+    case.schedule["reads"][2]["expect"] = WORDS[2]
+    result = run_inline(case, tmp_path, monkeypatch, capsys)
+    assert result.code == 0, result.errors
+    assert result.figures["bit_errors"] == 16
+    assert "t_access_ns" not in result.figures and "addr_gap_ps" not in result.figures
+
+
+def test_edge_correct_reads(tmp_path, monkeypatch, capsys):
+    result = run_inline(access_case(bench="edge"), tmp_path, monkeypatch, capsys)
+    assert result.code == 0, result.errors
+    assert set(result.figures) == {"bit_errors", "weak_cells"}
+    assert result.figures["bit_errors"] == 0
+
+
+def test_edge_schedule_with_gap_checks_fails(tmp_path, monkeypatch, capsys):
+    case = access_case(bench="edge")
+    case.schedule["gap_cycles"] = [PERIOD]
+    result = run_inline(case, tmp_path, monkeypatch, capsys)
+    assert result.code == 1
+    assert "gap_cycles" in result.errors
 
 
 def test_column_names_ignore_case(tmp_path, monkeypatch, capsys):
@@ -486,15 +516,32 @@ def test_power_follows_supply(tmp_path, monkeypatch, capsys):
     assert result.figures["p_mw"] == pytest.approx(0.9 * 0.178, rel=1e-5)
 
 
-def leakage_case(settled_ua):
+START_NS = 0.5
+
+
+def leakage_case(settled_ua, starts=None):
     waves = {}
     patterns = []
     for copy, (label, array_ua, periphery_ua) in enumerate(settled_ua):
         for role, current in (("vdda", array_ua), ("vdd", periphery_ua)):
             waves[f"i({role}{copy})"] = [(0.0, -50e-6), (10.0, -5e-6), (20.0, -current * 1e-6), (60.0, -current * 1e-6)]
         patterns.append({"label": label, "ivdda": f"i(vdda{copy})", "ivdd": f"i(vdd{copy})"})
-    schedule = {"bench": "leakage", "end_ns": 60.0, "nets": {}, "patterns": patterns, "window_ns": [30.0, 55.0]}
-    return Case("leakage", schedule, waves, 60.0, 1.32)
+    schedule = {"bench": "leakage", "end_ns": 60.0, "nets": {}, "patterns": patterns, "window_ns": [30.0, 55.0],
+                "start_check": {"time_ns": START_NS, "words": {"a": 0x0000, "b": 0x0005}}}
+    case = Case("leakage", schedule, waves, 60.0, 1.32)
+
+    # two cells of copy a store 0, three of copy b store 1, 0, 1 (word 0x0005)
+    held = 0.95 * 1.32
+    case.starts = {
+        "start_a_r0c0": [(0.0, -held), (START_NS, -held)],
+        "start_a_r3c1": [(0.0, -held), (START_NS, -held)],
+        "start_b_r0c0": [(0.0, held), (START_NS, held)],
+        "start_b_r0c1": [(0.0, -held), (START_NS, -held)],
+        "start_b_r2c2": [(0.0, held), (START_NS, held)],
+    }
+    case.starts.update(starts or {})
+    case.starts_end_ns = START_NS
+    return case
 
 
 @pytest.mark.parametrize("settled", [[("ones", 1.1, 0.4), ("zeros", 1.5, 0.3)],
@@ -502,10 +549,65 @@ def leakage_case(settled_ua):
 def test_leakage_larger_pattern(tmp_path, monkeypatch, capsys, settled):
     result = run_inline(leakage_case(settled), tmp_path, monkeypatch, capsys)
     assert result.code == 0, result.errors
+    assert result.figures["start_errors"] == 0
     assert result.figures["i_ua"] == pytest.approx(1.5, rel=1e-5)
     assert result.figures["i_vdd_ua"] == pytest.approx(0.3, rel=1e-5)
     assert result.figures["i_vdda_ones_ua"] == pytest.approx(1.1, rel=1e-5)
     assert result.figures["i_vdda_zeros_ua"] == pytest.approx(1.5, rel=1e-5)
+
+
+SETTLED = [("ones", 1.1, 0.4), ("zeros", 1.5, 0.3)]
+
+
+@pytest.mark.parametrize("starts, errors", [
+    # a cell of copy a that sags to 0.3 VDD below its other side, past VDD/2
+    ({"start_a_r3c1": [(0.0, -1.25), (0.3, -0.4), (START_NS, -1.25)]}, 1),
+    # a cell of copy b stored the wrong way round
+    ({"start_b_r0c1": [(0.0, 1.25), (START_NS, 1.25)]}, 1),
+    # every cell at the metastable point, as without initial conditions
+    ({name: [(0.0, 0.01), (START_NS, 0.02)] for name in
+      ("start_a_r0c0", "start_a_r3c1", "start_b_r0c0", "start_b_r0c1", "start_b_r2c2")}, 5),
+])
+def test_leakage_start_errors(tmp_path, monkeypatch, capsys, starts, errors):
+    result = run_inline(leakage_case(SETTLED, starts), tmp_path, monkeypatch, capsys)
+    assert result.code == 0, result.errors
+    assert result.figures["start_errors"] == errors
+    assert "i_ua" not in result.figures
+
+
+def test_leakage_start_after_the_check_is_ignored(tmp_path, monkeypatch, capsys):
+    # the deck pauses just past the check, where the file may hold one later row
+    case = leakage_case(SETTLED, {"start_a_r0c0": [(0.0, -1.25), (START_NS, -1.25), (0.55, 0.0)]})
+    case.starts_end_ns = 0.55
+    result = run_inline(case, tmp_path, monkeypatch, capsys)
+    assert result.code == 0, result.errors
+    assert result.figures["start_errors"] == 0
+
+
+def test_leakage_start_file_missing(tmp_path, monkeypatch, capsys):
+    case = leakage_case(SETTLED)
+    case.starts = None
+    result = run_inline(case, tmp_path, monkeypatch, capsys)
+    assert result.code == 1
+    assert "start.txt" in result.errors and "missing" in result.errors
+    assert not result.figures
+
+
+def test_leakage_start_file_short(tmp_path, monkeypatch, capsys):
+    case = leakage_case(SETTLED)
+    case.starts_end_ns = 0.3
+    case.starts = {name: [(0.0, value), (0.3, value)] for name, value in
+                   (("start_a_r0c0", -1.25), ("start_b_r0c0", 1.25))}
+    result = run_inline(case, tmp_path, monkeypatch, capsys)
+    assert result.code == 1
+    assert "truncated" in result.errors
+
+
+@pytest.mark.parametrize("name, message", [("hold_r0c0", "is not start_"), ("start_c_r0c0", "no copy c")])
+def test_leakage_start_garbled_column(tmp_path, monkeypatch, capsys, name, message):
+    result = run_inline(leakage_case(SETTLED, {name: [(0.0, -1.25), (START_NS, -1.25)]}), tmp_path, monkeypatch, capsys)
+    assert result.code == 1
+    assert message in result.errors
 
 
 # Margin
