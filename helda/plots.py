@@ -6,7 +6,8 @@
 #
 # "read" draws a read of a stored 0 from a whole-macro access run, for example the sign-off run's
 # build/signoff/helda/spec/access/tt, and LABEL names that run in the title. "model" draws the
-# model's differential and error probability against supply from doc/model_sweeps.csv.
+# model's differential, error probability, read end and read window against supply from
+# doc/model_sweeps.csv.
 
 import csv
 import json
@@ -61,13 +62,14 @@ def read_cycle(run, output, label):
 def model_sweeps(table, output):
     with open(table, newline="") as handle:
         rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    done = [row for row in rows if row["status"] == "ok"]
+    # "model only" runs have the model's figures without the transistor read beside them
+    done = [row for row in rows if row["status"] in ("ok", "model only")]
     if not done:
         raise MeasureError(f"{table} holds no finished run")
     temperatures = sorted({float(row["temp_c"]) for row in done})
     print(f"plots: drawing {len(done)} of {len(rows)} model runs from {table}")
 
-    figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.2))
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.2))
     for index, temperature in enumerate(temperatures):
         color = f"C{index}"
         points = sorted((float(row["vdd_v"]), row) for row in done if float(row["temp_c"]) == temperature)
@@ -81,6 +83,13 @@ def model_sweeps(table, output):
         errors = [(supply, float(row["perr0"])) for supply, row in points if float(row["perr0"]) > 0]
         axes[1].plot([s for s, _ in errors], [math.log10(e) for _, e in errors], "o-", color=color,
                      label=f"{temperature:g} C")
+
+        # a read that the latch cannot end prints no read end and is left out
+        ends = [(supply, row) for supply, row in points if row["read_end_ns"] and row["read_window_ns"]]
+        axes[2].plot([s for s, _ in ends], [float(row["read_end_ns"]) for _, row in ends], "o-", color=color,
+                     label=f"read end, {temperature:g} C")
+        axes[2].plot([s for s, _ in ends], [float(row["read_window_ns"]) for _, row in ends], "s--",
+                     color=color, label=f"window, {temperature:g} C")
     axes[0].set_xlabel("supply (V)")
     axes[0].set_ylabel("mV")
     axes[0].legend(fontsize=6)
@@ -88,9 +97,13 @@ def model_sweeps(table, output):
     axes[1].set_xlabel("supply (V)")
     axes[1].set_ylabel("log10 error of a stored 0")
     axes[1].legend(fontsize=6)
-    figure.suptitle("Model at tt over supply and temperature (make model-sweeps), with an estimated noise sigma", fontsize=8)
+    axes[2].set_xlabel("supply (V)")
+    axes[2].set_ylabel("ns from the clock edge")
+    axes[2].legend(fontsize=6)
+    figure.suptitle("Model at tt over supply and temperature (make model-sweeps), with an estimated noise "
+                    "sigma; the read window is the high phase and the held release", fontsize=8)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=80)
     print(f"plots: wrote {output}")
 
 

@@ -11,21 +11,25 @@ import numpy as np
 from scipy import stats
 
 from model import decks
-from model.equations import (Curve, ERROR_LIMIT, Line, ModelError, MARGIN_SIGMAS, PHASE_NS,
-                             TIMING_SIGMAS, check_sigma, differentials, margin, read_end, timing_slack,
-                             vmin, worse)
+from model.equations import (Curve, ERROR_LIMIT, FLOOR, Line, ModelError, MARGIN_SIGMAS, PHASE_NS,
+                             TIMING_SIGMAS, check_sigma, differentials, margin, read_end, read_window,
+                             timing_slack, vmin, worse)
 from model.spice import Runner, read_table
 
-GRID = [0.8, 0.9]
+GRID = [0.5, 0.6, 0.7, 0.8, 0.9]
 INSTANCES = 12
 SEED = 7
 UNSELECTED = 15
 STEP = 1e-3
+# the two timing conditions of a read
+READ_END = "read end"
+REPLICA_TRIP = "replica trip"
 
-# upper estimates of each line's capacitance and the share of the supply that it must fall
-# in the capacitance deck, which set only that deck's length
+# Upper estimates of each line's capacitance and the share of the supply that it must fall
+# in the capacitance deck, which set only that deck's length. At tt -20 C 0.6 V the sense
+# instant comes so late that REF has fallen by 78 % of the supply, past a swing of 0.55.
 CAP_GUESS_FF = {"rbl": 42.0, "ref": 670.0, "rblr": 42.0}
-SWING = {"rbl": 0.8, "ref": 0.55, "rblr": 0.9}
+SWING = {"rbl": 0.8, "ref": 0.8, "rblr": 0.9}
 
 
 # rows of the stack deck, from the second column on
@@ -80,7 +84,9 @@ class Point:
             self.timing()
         except NotReading as reason:
             say(f"note: no read at {self.supply} V: {reason}")
+            self.reason = str(reason)
             self.reading = False
+            self.slacks = {READ_END: -math.inf, REPLICA_TRIP: -math.inf}
             return self
         self.steps()
         self.sense()
@@ -149,11 +155,15 @@ class Point:
     def timing(self):
         v = self.supply
         self.rblr_wave = replica_wave(self.rblr, self.v_trip, v)
-        # RBLR starts to fall at the end of the high phase; a read whose wordline is not up
-        # by then cannot finish inside it
+        # RBLR starts to fall in the deck at the end of the high phase. The deck's clock falls
+        # only once the latches have resolved, so a wordline that rises later still opens
+        # there, and the replica trip's slack against the wordline's close judges the macro.
         start = PHASE_NS
         v_cm_guess = self.ref.voltage(self.t_fall)
-        lines, saves = decks.timing(self.runner.includes(), v, *self.rblr_wave, v_cm_guess, start)
+        # The deck runs on past CLK's fall for three times the replica's fall and 2 ns. The
+        # held release took up to 1.4 times the replica's fall (fs 0.6 V).
+        span = 2.0 + 3.0 * self.rblr_wave[0][-1]
+        lines, saves, fall = decks.timing(self.runner.includes(), v, *self.rblr_wave, v_cm_guess, start, span)
         self.run("timing", [line.replace("timing.txt", f"timing_{self.tag}.txt") for line in lines])
         names, table = self.table("timing", len(saves) + 1, 50)
         t = table[:, 0] * 1e9
@@ -170,7 +180,6 @@ class Point:
             raise ModelError(f"ISO rises before RBLR falls in the timing deck at {v} V")
         self.edges = edges
         self.edge_wave = (t, wave)
-        self.late = edges["rwlr"] > start
         self.t_go = edges["go"] - edges["clk"]
         self.t_wordline = edges["rwlr"] - edges["go"]
         self.t_buf = edges["iso"] - (start + self.t_fall)
@@ -191,8 +200,11 @@ class Point:
         imbalance = self.latch_wave[1][10]
         self.tau = crossings(self.latch_wave[0], imbalance, 0.1 * v, after=0.0)
         if self.tau is None:
-            raise ModelError(f"the latch never resolves 10 mV at {v} V")
+            raise NotReading("the latch does not resolve 10 mV in the timing deck")
         self.gain = float(np.interp(self.tau, self.latch_wave[0], self.latch_wave[1][3]) / 3e-3)
+
+        # release held past CLK's fall, and the close of a wordline that the replica has not ended
+        self.hold, self.t_close = window_edges(t, wave, v, fall)
 
     # charge that the PCHB, wordline and ISO edges take from each line
     def steps(self):
@@ -219,7 +231,9 @@ class Point:
         # on; a charge that the edges push into the line comes out negative and lifts the
         # line. REF is compared with the drawn column's own current at the sense instant,
         # which the reference row's schematic need not match.
-        window = time <= settled
+        # The deck's stop time is printed to six digits and can land a hair past settled, so
+        # the window takes its last point too; leaving it out dropped up to 50 ps of DC charge.
+        window = time <= settled + 1e-6
         drawn_ref = float(np.mean(amps["i(vmref)"][window & (time >= settled - 0.05)]))
         dc = {"rbl0": self.currents["rbl0"](v), "ref": drawn_ref,
               "rbl1": self.selected_one(v), "rblr": self.currents["rblr"](v)}
@@ -363,7 +377,15 @@ class Point:
         sigmas = {"replica pair": self.t_fall * self.sigma["pair"], "sense chain": self.sigma["sae_ns"]}
         self.t_end, self.sigma_end = read_end(parts, sigmas)
         self.parts = parts
-        self.slack = -math.inf if self.late else timing_slack(self.t_end, self.sigma_end)
+
+        # The latch must be set before the held release ends, and the replica must trip
+        # before CLK's fall closes the wordlines, or ISO never rises.
+        self.window = read_window(self.hold)
+        self.t_trip = self.t_go + self.t_wordline + self.t_fall
+        self.slacks = {
+            READ_END: timing_slack(self.t_end, self.sigma_end, self.window),
+            REPLICA_TRIP: timing_slack(self.t_trip, self.sigma["ts_ns"], PHASE_NS + self.t_close),
+        }
 
     def log_error(self):
         if not self.reading:
@@ -372,14 +394,46 @@ class Point:
         return float(stats.norm.logsf(mean / check_sigma("margin", sigma)) / math.log(10))
 
 
+def window_edges(t, wave, supply, fall_ns):
+    """Hold of the release past CLK's fall, and the delay from that fall to a wordline's close."""
+    half = supply / 2
+    fall = crossings(t, wave["v(clk)"], half, rising=False, after=fall_ns - 0.5)
+    if fall is None:
+        raise ModelError(f"CLK does not fall in the timing deck at {supply} V")
+    if np.interp(fall, t, wave["v(pchb)"]) < half:
+        raise ModelError(f"PCHB is not high when CLK falls in the timing deck at {supply} V")
+    release_end = crossings(t, wave["v(pchb)"], half, rising=False, after=fall)
+    if release_end is None:
+        raise ModelError(f"PCHB does not fall within {t[-1] - fall:.1f} ns of CLK in the timing deck "
+                         f"at {supply} V")
+
+    # The replica has ended the deck's wordline before CLK falls, so the close of an open one
+    # is CLK to ACT falling plus SAEB to RWLR falling at the replica's end, the same four gates
+    # after ACT. A second timing block with its wordline held open gave 2 to 4 % more.
+    act = crossings(t, wave["v(xtim.act)"], half, rising=False, after=fall)
+    saeb = crossings(t, wave["v(xtim.saeb)"], half, rising=False)
+    rwlr = None if saeb is None else crossings(t, wave["v(rwlr)"], half, rising=False, after=saeb)
+    if act is None or rwlr is None:
+        raise ModelError(f"ACT or RWLR does not fall in the timing deck at {supply} V")
+    return release_end - fall, (act - fall) + (rwlr - saeb)
+
+
 def capacitance_curve(t_ns, volts, current_ua, supply, name):
     # C = I dt / dV between levels 2 % of the supply apart, once the current is fully on
     keep = t_ns > 0.08
     t_ns, volts = t_ns[keep], volts[keep]
+    floor = 0.1 * supply
+
+    # Judge the line only down to the lowest level used. A fast line reaches ground long
+    # before REF ends the deck, and there the charge stranded behind the sense input's
+    # isolation device, off once the line is below its threshold, lifts it by tenths of a mV.
+    below = np.nonzero(volts < floor)[0]
+    if len(below):
+        t_ns, volts = t_ns[:below[0] + 1], volts[:below[0] + 1]
     if len(t_ns) < 10 or np.any(np.diff(volts) > 1e-4):
         raise ModelError(f"{name} does not fall steadily in the capacitance deck")
     top = volts[0] - 0.01 * supply
-    bottom = max(volts[-1], 0.1 * supply)
+    bottom = max(volts[-1], floor)
     levels = np.arange(top, bottom, -0.02 * supply)
     if len(levels) < 5:
         raise ModelError(f"{name} falls by too little in the capacitance deck")
@@ -403,8 +457,8 @@ def replica_wave(rblr, v_trip, supply, points=40):
     return times, volts
 
 
-def transistor_read(runner, netlist, supply, iso_ns):
-    lines, schedule = decks.transistor_read(runner.includes(), netlist, supply, iso_ns)
+def transistor_read(runner, netlist, supply, iso_ns, close_ns):
+    lines, schedule = decks.transistor_read(runner.includes(), netlist, supply, iso_ns, close_ns)
     runner.run("read", lines)
     from model.spice import read_figures
     return read_figures(runner.folder / "read.txt", ["dv0", "dv1", "tiso0", "tiso1"]), schedule
@@ -443,6 +497,14 @@ def report(point, prefix=""):
     else:
         say("note: the latch does not resolve the margin of a 6-sigma bit, so the read has no bounded end")
     say(f"{prefix}sigma_read_end_ps = {1e3 * point.sigma_end:.2f}")
+    say(f"{prefix}release_hold_ns = {point.hold:.4f}")
+    say(f"{prefix}read_window_ns = {point.window:.4f}")
+    say(f"{prefix}wordline_close_ns = {point.t_close:.4f}")
+    for name, figure in ((READ_END, "read_end_slack_ns"), (REPLICA_TRIP, "replica_trip_slack_ns")):
+        if math.isfinite(point.slacks[name]):
+            say(f"{prefix}{figure} = {point.slacks[name]:.4f}")
+        else:
+            say(f"note: the {name} has no bounded slack")
     for value in (0, 1):
         name, mean, sigma = point.result[value]
         say(f"{prefix}margin{value}_mean_mv = {1e3 * mean:.2f}")
@@ -465,7 +527,7 @@ def corner_supply(corner):
 
 def agreement(runner, netlist, point):
     iso_ns = point.edges["clk"] - decks.CLOCK_NS + point.t_go + point.t_wordline + point.t_s
-    read, schedule = transistor_read(runner, netlist, point.supply, iso_ns)
+    read, schedule = transistor_read(runner, netlist, point.supply, iso_ns, point.t_close)
     say(f"model: ISO {iso_ns:.3f} ns after the clock edge in the model, "
         f"{1e9 * read['tiso0'] - schedule['read0_ns']:.3f} ns in the transistor read")
     errors = []
@@ -480,8 +542,9 @@ def agreement(runner, netlist, point):
 
 
 def holds(point):
-    # both vmin conditions as crossing() judges them
-    return point.reading and point.log_error() - math.log10(ERROR_LIMIT) <= 0 and -point.slack <= 0
+    # every vmin condition as crossing() judges it
+    return (point.reading and point.log_error() - math.log10(ERROR_LIMIT) <= 0
+            and all(slack >= 0 for slack in point.slacks.values()))
 
 
 def minimum_supply(runner, netlist, own_supply):
@@ -491,7 +554,7 @@ def minimum_supply(runner, netlist, own_supply):
         return point
 
     # Start at the top of the grid below the corner's own supply. Where that point holds
-    # both conditions, vmin lies at or below it and the lower points bracket it, down to the
+    # every condition, vmin lies at or below it and the lower points bracket it, down to the
     # first that fails; where it fails, the corner's own supply closes the bracket above it.
     lower = sorted((supply for supply in GRID if supply < own_supply - 1e-6), reverse=True)
     points = [solve(lower[0] if lower else own_supply)]
@@ -503,27 +566,38 @@ def minimum_supply(runner, netlist, own_supply):
     elif lower:
         points.append(solve(own_supply))
     points.sort(key=lambda point: point.supply)
+
+    # each point's figures, then the crossing of every condition
     for point in points:
         if not point.reading:
-            point.slack = -math.inf
             say(f"note: {point.supply:.2f} V: no read")
             continue
-        say(f"note: {point.supply:.2f} V: log10 of the worse error {point.log_error():.2f}, read end "
-            f"{point.t_end:.3f} ns, sigma {1e3 * point.sigma_end:.1f} ps, slack {point.slack:.3f} ns")
-    low, bound, notes = vmin([p.supply for p in points], [p.log_error() for p in points],
-                             [p.slack for p in points])
+        say(f"note: {point.supply:.2f} V: log10 of the worse error {point.log_error():.2f}; read end "
+            f"{point.t_end:.3f} ns (sigma {1e3 * point.sigma_end:.1f} ps) in a window of "
+            f"{point.window:.3f} ns, slack {point.slacks[READ_END]:.3f} ns; replica trip {point.t_trip:.3f} ns "
+            f"before a wordline close at {PHASE_NS + point.t_close:.3f} ns, "
+            f"slack {point.slacks[REPLICA_TRIP]:.3f} ns")
+    slacks = {name: [point.slacks[name] for point in points] for name in (READ_END, REPLICA_TRIP)}
+    low, bound, notes = vmin([p.supply for p in points], [p.log_error() for p in points], slacks)
     if low is None:
         raise ModelError(f"the {bound} condition fails at the top of the grid, {points[-1].supply} V, "
                          "so the model has no vmin")
-    say(f"note: vmin_v is bound by {bound} (error {notes['error']}, timing {notes['timing']})")
+    details = ", ".join(f"{name} {note}" for name, note in notes.items())
+    if bound == FLOOR:
+        say(f"note: vmin_v is the grid's floor, where every condition still holds ({details})")
+    else:
+        kind = "error" if bound == "error" else f"timing, the {bound}"
+        say(f"note: vmin_v is bound by {kind} ({details})")
     say(f"vmin_v = {low:.4f}")
-    say(f"vmin_timing_bound = {1 if bound == 'timing' else 0}")
+    say(f"vmin_timing_bound = {1 if bound in (READ_END, REPLICA_TRIP) else 0}")
 
 
 def main(argv=None):
     # At the corner's own supply the model brackets vmin_v on its supply grid; at any other
     # supply it solves that supply and reads both stored values on transistors beside it.
     started = time.time()
+    runner = None
+    status = 0
     try:
         folder, header, netlist_path, supply, corner, seed = environment()
         netlist = Path(netlist_path).read_text()
@@ -536,17 +610,20 @@ def main(argv=None):
         else:
             point = Point(runner, netlist, supply, INSTANCES).solve()
             if not point.reading:
-                raise ModelError(f"the macro does not read at the run's supply, {supply} V")
+                raise ModelError(f"the macro does not read at the run's supply, {supply} V: {point.reason}")
             say(f"model: {supply} V solved, {runner.runs} simulations, {runner.cpu_s:.1f} s of ngspice CPU")
             say("note: sigma_noise_estimate_mv is an estimate from .noise at the balanced operating point")
             report(point)
             agreement(runner, netlist, point)
-        say(f"model: {runner.runs} simulations, {runner.cpu_s:.1f} s of ngspice CPU, "
-            f"{time.time() - started:.1f} s in all")
-        return 0
     except (ModelError, OSError, KeyError) as error:
         print(f"model: error: {error}", file=sys.stderr, flush=True)
-        return 1
+        status = 1
+
+    # the cost is printed on a failed run too
+    if runner is not None:
+        say(f"model: {runner.runs} simulations, {runner.cpu_s:.1f} s of ngspice CPU, "
+            f"{time.time() - started:.1f} s in all")
+    return status
 
 
 if __name__ == "__main__":

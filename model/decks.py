@@ -1,7 +1,8 @@
 # Block decks of the model
 
-import os
 from pathlib import Path
+
+import numpy as np
 
 from helda import benchgen
 from model.equations import ModelError
@@ -111,6 +112,7 @@ def capacitance(includes, netlist_text, supply, currents_ua, end_ns):
     # fifteen more sense inputs on REF, the replica with the timing block's sense inverter.
     # Each test current is the line's own read current, because the sense inputs behind the
     # isolation devices follow a fast line only in part and would hide some of their charge.
+    # A 40 ps step moved no capacitance by more than 1 % against 20 ps, at half the time points.
     rwl = " ".join("0" for _ in range(ROWS))
     cells = [benchgen.slice_node("xs", f"xcol.xc{row}.q") for row in range(ROWS)]
     current = currents_ua
@@ -142,7 +144,7 @@ def capacitance(includes, netlist_text, supply, currents_ua, end_ns):
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "save v(rbl) v(ref) v(rblr)",
-        f"tran 5p {fmt(end_ns)}n 0 20p",
+        f"tran 5p {fmt(end_ns)}n 0 40p",
         "wrdata caps.txt v(rbl) v(ref) v(rblr)",
         "rusage all",
         ".endc", ".end"]
@@ -177,18 +179,21 @@ def rblr_source(supply, times_ns, volts, start_ns):
     return [f"VRB rblr_src 0 pwl({' '.join(pwl)})", "RRB rblr_src rblr 100"]
 
 
-def timing(includes, supply, rblr_times_ns, rblr_volts, v_cm, start_ns):
-    # The clock rises once and stays high, so that SAE is not cut off by its falling edge.
+def timing(includes, supply, rblr_times_ns, rblr_volts, v_cm, start_ns, hold_ns):
+    # The clock stays high until the latches have resolved, so that SAE is not cut off, and
+    # then falls, so that the same transient shows how long the block holds the release.
     # RBLR follows the model's replica line from start_ns, once RWLR is high. Six of the
     # sixteen sense amplifiers on ISO and SAE hold fixed differentials for the resolve time.
     v = fmt(supply)
     clock = CLOCK_NS
-    end = start_ns + rblr_times_ns[-1] + 2.5
+    fall = start_ns + rblr_times_ns[-1] + 2.5
+    end = fall + hold_ns
+    edge = EDGE_PS / 1000
     lines = common(f"HELDA model: timing block at {supply} V, RBLR from the model",
                    includes + [f".include {STDCELL}"], supply)
     lines += [
-        "* clock through the source resistance",
-        f"VCLK clk_src 0 pwl(0 0 {clock}n 0 {fmt(clock + EDGE_PS / 1000)}n {v})",
+        "* clock through the source resistance, falling once the read is over",
+        f"VCLK clk_src 0 pwl(0 0 {clock}n 0 {fmt(clock + edge)}n {v} {fmt(fall)}n {v} {fmt(fall + edge)}n 0)",
         "RCLK clk_src clk 1k", "",
         "* GO toggle flop of the control",
         f"VRST rst 0 {v}",
@@ -204,7 +209,7 @@ def timing(includes, supply, rblr_times_ns, rblr_volts, v_cm, start_ns):
         f"VCM cm_src 0 {fmt(v_cm)}", "RCM cm_src cm 100",
         f"XSL iso sae cm cm slq vdd 0 helda_sense m={16 - len(RESOLVE_MV)}",
         f"CSLQ slq 0 {5 * (16 - len(RESOLVE_MV))}f"]
-    saves = ["v(clk)", "v(go)", "v(pchb)", "v(rwlr)", "v(iso)", "v(sae)"]
+    saves = ["v(clk)", "v(go)", "v(pchb)", "v(rwlr)", "v(iso)", "v(sae)", "v(xtim.act)", "v(xtim.saeb)"]
     ics = ["v(go)=0", "v(xsl.srq)=0", f"v(xsl.srqb)={v}"]
     for k, mv in enumerate(RESOLVE_MV):
         half = mv / 2000
@@ -219,7 +224,7 @@ def timing(includes, supply, rblr_times_ns, rblr_volts, v_cm, start_ns):
               f"tran 5p {fmt(end)}n 0 100p",
               "wrdata timing.txt " + " ".join(saves),
               "rusage all", ".endc", ".end"]
-    return lines, saves
+    return lines, saves, fall
 
 
 def chains(includes, netlist_text, supply, count, rblr_times_ns, rblr_volts, v_cm, end_ns):
@@ -251,8 +256,29 @@ def chains(includes, netlist_text, supply, count, rblr_times_ns, rblr_volts, v_c
     return lines, saves
 
 
-def edge_source(name, node, times_ns, volts):
-    points = " ".join(f"{fmt(t)}n {fmt(level)}" for t, level in zip(times_ns, volts))
+def corners(times_ns, volts, tolerance):
+    """Indices of the points that keep a wave within tolerance of the straight lines between them."""
+    keep = [0]
+    end = 2
+    while end < len(times_ns):
+        start = keep[-1]
+        span = slice(start + 1, end)
+        line = np.interp(times_ns[span], [times_ns[start], times_ns[end]], [volts[start], volts[end]])
+        if np.any(np.abs(volts[span] - line) > tolerance):
+            keep.append(end - 1)
+        end += 1
+    if len(times_ns) > 1:
+        keep.append(len(times_ns) - 1)
+    return keep
+
+
+def edge_source(name, node, times_ns, volts, tolerance=1e-4):
+    # Each corner of a PWL is a breakpoint that restarts ngspice's step, and the timing deck
+    # samples its quiet stretches densely at low supplies (185 corners and 962 time points
+    # at fs 0.6 V), so only the corners that hold the wave within 0.1 mV are kept. Near the
+    # threshold a millivolt on the wordline moves the cell current by about 3 %.
+    times_ns, volts = np.asarray(times_ns, dtype=float), np.asarray(volts, dtype=float)
+    points = " ".join(f"{fmt(times_ns[k])}n {fmt(volts[k])}" for k in corners(times_ns, volts, tolerance))
     return f"{name} {node} 0 pwl({points})"
 
 
@@ -335,10 +361,10 @@ def noise(includes, supply, v_cm):
     return lines
 
 
-def transistor_read(includes, netlist_text, supply, iso_ns):
+def transistor_read(includes, netlist_text, supply, iso_ns, close_ns):
     # The margin bench's circuit without its offset search: two reads, row 0 storing 0 and
     # row 1 storing 1, with the corner's plain models. iso_ns is the model's delay from the
-    # clock edge to ISO.
+    # clock edge to ISO, close_ns its delay from CLK's fall to the wordline's close.
     circuit, schedule = benchgen.margin_deck()
     stop = next(k for k, line in enumerate(circuit) if line.strip().lower().startswith(".control"))
     body = []
@@ -349,9 +375,10 @@ def transistor_read(includes, netlist_text, supply, iso_ns):
                 continue
             line = f".include {ROOT / 'spice' / (name + '.sp')}"
         body.append(line)
-    # end the transient once the second read's ISO has risen, with a fifth of the model's
-    # delay and 0.3 ns to spare, and never after the high phase
-    end = schedule["read1_ns"] + min(schedule["high_ns"], 1.2 * iso_ns + 0.3)
+    # End the transient once the second read's ISO has risen, with a fifth of the model's
+    # delay and 0.3 ns to spare. ISO can rise after CLK falls as long as the replica trips
+    # before the wordline closes, so the end is bounded by that close, not by the high phase.
+    end = schedule["read1_ns"] + min(schedule["high_ns"] + close_ns, 1.2 * iso_ns + 0.3)
     lines = ["HELDA model: transistor read of both stored values in the margin bench's circuit",
              *includes, *body, "",
              ".control", "set wr_singlescale", "set wr_vecnames",

@@ -11,6 +11,8 @@ PHASE_NS = 5.0
 ERROR_LIMIT = 1e-9
 TIMING_SIGMAS = 6.0
 MARGIN_SIGMAS = 5.0
+# what vmin() names as the bound when every condition holds at the lowest supply
+FLOOR = "grid floor"
 
 
 class ModelError(Exception):
@@ -139,9 +141,16 @@ def read_end(parts, sigmas):
     return sum(parts.values()), math.sqrt(sum(sigma ** 2 for sigma in sigmas.values()))
 
 
-def timing_slack(end_ns, sigma_ns, phase_ns=PHASE_NS):
-    # what is left of the high phase once the read end is taken 6 sigma late
-    return phase_ns - (end_ns + TIMING_SIGMAS * sigma_ns)
+def read_window(hold_ns, phase_ns=PHASE_NS):
+    """Time from the clock's rise to the end of the release that the timing block holds past its fall."""
+    if hold_ns is None or not math.isfinite(hold_ns) or hold_ns < 0:
+        raise ModelError(f"the release is held {hold_ns} ns past CLK's fall, which the model cannot use")
+    return phase_ns + hold_ns
+
+
+def timing_slack(end_ns, sigma_ns, window_ns):
+    # what is left of the window once the event is taken 6 sigma late
+    return window_ns - (end_ns + TIMING_SIGMAS * sigma_ns)
 
 
 def crossing(supplies, excess):
@@ -168,13 +177,21 @@ def crossing(supplies, excess):
 
 
 def vmin(supplies, log_errors, slacks):
-    """Lowest supply where the worse error is at most 1e-9 and the read ends 6 sigma in time.
+    """Lowest supply where the worse error is at most 1e-9 and every read event ends 6 sigma in time.
 
-    log_errors are log10 of the worse per-bit error, slacks from timing_slack."""
-    v_error, note_error = crossing(supplies, np.asarray(log_errors) - math.log10(ERROR_LIMIT))
-    v_timing, note_timing = crossing(supplies, -np.asarray(slacks))
-    if v_error is None or v_timing is None:
-        failed = [name for name, v in (("error", v_error), ("timing", v_timing)) if v is None]
-        return None, " and ".join(failed), {"error": note_error, "timing": note_timing}
-    bound = "error" if v_error >= v_timing else "timing"
-    return max(v_error, v_timing), bound, {"error": note_error, "timing": note_timing}
+    log_errors are log10 of the worse per-bit error; slacks maps each timing condition to its
+    slack at each supply, from timing_slack. Returns (supply, bound, notes); bound names the
+    condition that sets the supply, those that fail at the top of the grid, or FLOOR where
+    every condition holds down to the lowest supply."""
+    conditions = {"error": np.asarray(log_errors, dtype=float) - math.log10(ERROR_LIMIT)}
+    for name, values in slacks.items():
+        conditions[name] = -np.asarray(values, dtype=float)
+    found = {name: crossing(supplies, excess) for name, excess in conditions.items()}
+    notes = {name: note for name, (_, note) in found.items()}
+    failed = [name for name, (supply, _) in found.items() if supply is None]
+    if failed:
+        return None, " and ".join(failed), notes
+    if all(note == "holds over the whole grid" for note in notes.values()):
+        return found["error"][0], FLOOR, notes
+    bound = max(found, key=lambda name: (found[name][0], name == "error"))
+    return found[bound][0], bound, notes
