@@ -26,6 +26,7 @@ include mk/crossed.mk
 include mk/ctrl.mk
 include mk/layout.mk
 include mk/model.mk
+include mk/pins.mk
 include mk/tables.mk
 
 benches:

@@ -27,13 +27,17 @@ Decks
    * - pattern
      - control and macro, checkerboard, its inverse and a read-modify-write at 80 MHz
      - ``bit_errors``, ``addr_gap_ps``, ``start_errors``
+   * - edge
+     - control and macro, six cycles whose inputs all change as CLK rises: writes, reads of the
+       word written the cycle before, a write-through, cycles with REN or WEN low
+     - ``bit_errors``, ``start_errors``
    * - power
      - control and macro, a read and a write every cycle with toggling data
      - ``p_mw`` from VDDA and VDD
    * - leakage
      - two copies of the control and macro with the clock stopped low, one storing QB high in
-       every cell and one QB low
-     - ``i_ua`` from VDDA (the larger copy), ``i_vdd_ua`` beside it
+       every cell and one QB low, paused at 0.5 ns to check every cell
+     - ``start_errors``, ``i_ua`` from VDDA (the larger copy), ``i_vdd_ua`` beside it
    * - margin
      - timing, replica, read decoder, the slice and fifteen dummy bitlines, each with its own
        sense amplifier on REF
@@ -92,13 +96,13 @@ measure. Times are in ns.
      - all
      - role to column name, roles below
    * - ``period_ns``
-     - access, pattern, margin
+     - access, pattern, edge, margin
      - clock period
    * - ``high_ns``
-     - access, pattern, margin
+     - access, pattern, edge, margin
      - high phase, in which RWLE, WWLE and ISO must rise
    * - ``reads``
-     - access, pattern
+     - access, pattern, edge
      - list of ``{edge_ns, expect, label}``, the label optional
    * - ``gap_cycles``
      - access (pattern)
@@ -110,10 +114,10 @@ measure. Times are in ns.
      - access (pattern)
      - edge of a '0' read on the column of net ``rbl``
    * - ``hold_ns``
-     - access, pattern (others)
+     - access, pattern, edge (others)
      - times of the hold check on ``cells.txt``
    * - ``start_words``
-     - access, pattern
+     - access, pattern, edge
      - stored word of each row at the first hold time
    * - ``window_ns``
      - power, leakage
@@ -121,6 +125,10 @@ measure. Times are in ns.
    * - ``patterns``
      - leakage
      - list of ``{label, ivdda, ivdd}``, the label in ``[a-z0-9_]``
+   * - ``start_check``
+     - leakage
+     - ``{time_ns, words}``: the instant up to which ``start.txt`` must hold every cell, and the
+       word stored in every row of each copy (``start_<copy>_r<row>c<column>``)
    * - ``read0_ns``
      - margin
      - edge of a read whose stack conducts
