@@ -163,16 +163,16 @@ class Point:
         # The deck runs on past CLK's fall for three times the replica's fall and 2 ns. The
         # held release took up to 1.4 times the replica's fall (fs 0.6 V).
         span = 2.0 + 3.0 * self.rblr_wave[0][-1]
-        lines, saves, fall = decks.timing(self.runner.includes(), v, *self.rblr_wave, v_cm_guess, start, span)
+        lines, saves, fall = decks.timing(self.runner.includes(), self.netlist, v, *self.rblr_wave, v_cm_guess, start, span)
         self.run("timing", [line.replace("timing.txt", f"timing_{self.tag}.txt") for line in lines])
         names, table = self.table("timing", len(saves) + 1, 50)
         t = table[:, 0] * 1e9
         wave = {name: table[:, k + 1] for k, name in enumerate(saves)}
         half = v / 2
         edges = {}
-        for name in ["clk", "go", "rwlr", "iso", "sae"]:
+        for name in ["clk", "go", "rwle", "rwlr", "iso", "sae"]:
             edges[name] = crossings(t, wave[f"v({name})"], half)
-            if edges[name] is None and name in ("rwlr", "iso", "sae"):
+            if edges[name] is None and name in ("rwle", "rwlr", "iso", "sae"):
                 raise NotReading(f"{name.upper()} never rises in the timing deck")
             if edges[name] is None:
                 raise ModelError(f"{name.upper()} never rises in the timing deck at {v} V")
@@ -476,6 +476,9 @@ def environment():
 
 def report(point, prefix=""):
     v = point.supply
+    say(f"{prefix}clk_to_go_ns = {point.t_go:.4f}")
+    say(f"{prefix}clk_to_rwle_ns = {point.edges['rwle'] - point.edges['clk']:.4f}")
+    say(f"{prefix}clk_to_rwlr_ns = {point.t_go + point.t_wordline:.4f}")
     say(f"{prefix}t_s_ns = {point.t_s:.4f}")
     say(f"{prefix}dv0_mv = {1e3 * point.dv[0]:.2f}")
     say(f"{prefix}dv1_mv = {1e3 * point.dv[1]:.2f}")

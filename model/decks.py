@@ -1,5 +1,6 @@
 # Block decks of the model
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -179,7 +180,116 @@ def rblr_source(supply, times_ns, volts, start_ns):
     return [f"VRB rblr_src 0 pwl({' '.join(pwl)})", "RRB rblr_src rblr 100"]
 
 
-def timing(includes, supply, rblr_times_ns, rblr_volts, v_cm, start_ns, hold_ns):
+# pins that the GO path holds inactive rather than traces back
+HELD_HIGH = {"RESET_B", "SET_B"}
+OUTPUTS = {"X", "Y", "Q", "Q_N"}
+CONTROL_PORTS = {"CLK": "clk", "GO": "go", "VDDL": "vdd", "VSS": "0"}
+
+
+def spice_lines(text):
+    """Lines of a SPICE text with continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def cell_pins(text):
+    """Pin names of every standard cell that a SPICE text defines."""
+    pins = {}
+    for line in spice_lines(text):
+        fields = line.split()
+        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1].startswith("sg13g2_"):
+            pins[fields[1]] = fields[2:]
+    return pins
+
+
+def go_path(netlist_text, pins):
+    """The routed control's cells from CLK to GO, their loads and wires, as deck lines.
+
+    Returns the lines and the node of the GO flop's output, which starts low."""
+    body = spice_lines(netlist_text)
+    start = next((k for k, line in enumerate(body) if line.lower().startswith(".subckt helda_ctrl ")), None)
+    if start is None:
+        raise ModelError("the netlist holds no helda_ctrl")
+    end = next(k for k in range(start, len(body)) if body[k].lower().startswith(".ends"))
+
+    # cells and wire loads of the routed control
+    cells, wires, drivers = [], {}, {}
+    for line in body[start + 1:end]:
+        fields = line.split()
+        if len(fields) < 3 or not fields[0].upper().startswith("X"):
+            continue
+        if "cparasitic" in fields:
+            wires[fields[1]] = fields[fields.index("cparasitic") + 1]
+            continue
+        cell = fields[-1]
+        if not cell.startswith("sg13g2_"):
+            continue
+        if cell not in pins or len(pins[cell]) != len(fields) - 2:
+            raise ModelError(f"helda_ctrl instance {fields[0]} does not match the kit's {cell}")
+        connections = dict(zip(pins[cell], fields[1:-1]))
+        cells.append((fields[0], cell, connections))
+        for pin, net in connections.items():
+            if pin in OUTPUTS:
+                drivers[net] = (fields[0], cell, connections)
+
+    # trace GO back to CLK through every input but the held ones
+    path, pending, flop = set(), ["GO"], None
+    while pending:
+        net = pending.pop()
+        if net in path:
+            continue
+        path.add(net)
+        if net == "CLK":
+            continue
+        if net not in drivers:
+            raise ModelError(f"{net} on the GO path of helda_ctrl has no driver")
+        name, cell, connections = drivers[net]
+        if "CLK" in connections:
+            flop = (name, net)
+        pending += [other for pin, other in connections.items()
+                    if pin not in OUTPUTS | HELD_HIGH | {"VDD", "VSS"}]
+    if "CLK" not in path or flop is None:
+        raise ModelError("GO of helda_ctrl is not clocked from CLK")
+
+    def node(net):
+        return CONTROL_PORTS.get(net, f"ctrl_{net}")
+
+    # every cell on the path or loading it, with its other inputs held
+    lines = []
+    for name, cell, connections in cells:
+        if not path & set(connections.values()):
+            continue
+        nets = []
+        for pin, net in connections.items():
+            if net in path or pin in OUTPUTS or net in CONTROL_PORTS:
+                nets.append(node(net))
+            else:
+                nets.append("vdd" if pin in HELD_HIGH else "0")
+        lines.append(" ".join([f"XC{name[1:]}", *nets, cell]))
+    for net in sorted(path):
+        if net in wires:
+            lines.append(f"XCW_{net} {node(net)} 0 cparasitic {wires[net]}")
+    return lines, node(flop[1])
+
+
+def wordline_loads():
+    # The margin bench's wire and fifteen columns' access gates on every row. Column 0's cell
+    # and the reference row, which the slice adds there, are left out: on the selected row
+    # they slowed the wordline by 19 ps and moved RWLE, RWLR and ISO by under 0.1 ps (ss 0.9 V),
+    # for 1.4 s more CPU in every timing deck.
+    lines = []
+    for row in range(ROWS):
+        lines += [f"XWR{row} rwl{row} 0 cparasitic c=35f",
+                  f"XWG{row} 0 rwl{row} 0 0 sg13_lv_nmos w=9u l=0.13u ng=15 ad=2.7p as=2.7p pd=28u ps=28u"]
+    return lines
+
+
+def timing(includes, netlist_text, supply, rblr_times_ns, rblr_volts, v_cm, start_ns, hold_ns):
     # The clock stays high until the latches have resolved, so that SAE is not cut off, and
     # then falls, so that the same transient shows how long the block holds the release.
     # RBLR follows the model's replica line from start_ns, once RWLR is high. Six of the
@@ -189,28 +299,38 @@ def timing(includes, supply, rblr_times_ns, rblr_volts, v_cm, start_ns, hold_ns)
     fall = start_ns + rblr_times_ns[-1] + 2.5
     end = fall + hold_ns
     edge = EDGE_PS / 1000
-    lines = common(f"HELDA model: timing block at {supply} V, RBLR from the model",
-                   includes + [f".include {STDCELL}"], supply)
+    # GO comes from the routed control's cells on its path and their loads, in this deck.
+    # At ss 0.9 V that path put GO 7 ps after the whole control instanced here, which cost
+    # 22 s of CPU a deck against 3 s, and a deck of the whole control alone cost 6 s at each
+    # supply and still lacked the timing block's load on GO.
+    kit = cell_pins(netlist_text)
+    extra = []
+    if not kit:
+        extra = [f".include {STDCELL}"]
+        kit = cell_pins(Path(os.path.expandvars(STDCELL)).read_text())
+    control, flop_q = go_path(netlist_text, kit)
+    lines = common(f"HELDA model: timing block at {supply} V, RBLR from the model", includes + extra, supply)
     lines += [
         "* clock through the source resistance, falling once the read is over",
         f"VCLK clk_src 0 pwl(0 0 {clock}n 0 {fmt(clock + edge)}n {v} {fmt(fall)}n {v} {fmt(fall + edge)}n 0)",
         "RCLK clk_src clk 1k", "",
-        "* GO toggle flop of the control",
-        f"VRST rst 0 {v}",
-        "XGO go clk god rst vdd 0 sg13g2_dfrbpq_1",
-        "XGI god go vdd 0 sg13g2_inv_1",
+        "* routed control from CLK to GO: clock tree, GO toggle flop, hold buffer, net wires",
+        *control,
         f"VRE re 0 {v}", "VWE we 0 0", "",
         "* timing block, with the replica as its RWLR and PCHB load and RBLR from the model",
         "XTIM go clk re we rblr pchb rwle rwlr wwle iso sae vdd 0 helda_timing",
         "XREP rwlr pchb rblr_own vdd 0 helda_replica",
         "XPL pchb pl vdda helda_precharge m=32",
         *rblr_source(supply, rblr_times_ns, rblr_volts, start_ns), "",
+        "* read decoder on RWLE, row 0 selected",
+        f"XDEC 0 0 0 0 rwle {' '.join(f'rwl{row}' for row in reversed(range(ROWS)))} vdd 0 helda_rowdec",
+        *wordline_loads(), "",
         "* sixteen sense amplifiers on ISO and SAE, BL above REF in the first six",
         f"VCM cm_src 0 {fmt(v_cm)}", "RCM cm_src cm 100",
         f"XSL iso sae cm cm slq vdd 0 helda_sense m={16 - len(RESOLVE_MV)}",
         f"CSLQ slq 0 {5 * (16 - len(RESOLVE_MV))}f"]
-    saves = ["v(clk)", "v(go)", "v(pchb)", "v(rwlr)", "v(iso)", "v(sae)", "v(xtim.act)", "v(xtim.saeb)"]
-    ics = ["v(go)=0", "v(xsl.srq)=0", f"v(xsl.srqb)={v}"]
+    saves = ["v(clk)", "v(go)", "v(rwle)", "v(pchb)", "v(rwlr)", "v(iso)", "v(sae)", "v(xtim.act)", "v(xtim.saeb)"]
+    ics = [f"v({flop_q})=0", "v(xsl.srq)=0", f"v(xsl.srqb)={v}"]
     for k, mv in enumerate(RESOLVE_MV):
         half = mv / 2000
         lines += [f"VBL{k} bl_src{k} 0 {fmt(v_cm + half)}", f"RBL{k} bl_src{k} bl{k} 1k",
