@@ -1,6 +1,7 @@
 # Read model equations
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -253,6 +254,59 @@ def test_capacitance_of_a_line_that_rises_above_the_floor_fails():
     volts[(t > 1.0) & (t < 1.1)] += 0.02
     with pytest.raises(ModelError):
         bench.capacitance_curve(t, volts, 10.0, 0.9, "RBL")
+
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+def control_netlist():
+    return (CASES / "ctrl_go.sp").read_text()
+
+
+def test_go_path_keeps_the_clock_tree_flop_and_hold_buffer():
+    from model import decks
+    text = control_netlist()
+    lines, flop = decks.go_path(text, decks.cell_pins(text))
+    print(f"GO path: {len(lines)} lines, flop output {flop}")
+    cells = {line.split()[0]: line.split()[1:] for line in lines if not line.startswith("XCW")}
+    # root, both leaves, the GO flop, its inverter, the hold buffer and the flop beside it on the leaf
+    assert sorted(cells) == ["XC1", "XC2", "XC3", "XC5", "XC6", "XC7", "XC8"]
+    assert cells["XC1"] == ["ctrl_clknet_0_CLK", "clk", "vdd", "0", "sg13g2_buf_4"]
+    assert cells["XC7"] == ["go", "ctrl_toggle", "vdd", "0", "sg13g2_buf_1"]
+    # reset held high, other inputs off the path held low
+    assert cells["XC5"] == ["ctrl_toggle", "ctrl_clknet_1_0__leaf_CLK", "ctrl_toggle_n", "vdd", "vdd", "0",
+                            "sg13g2_dfrbpq_1"]
+    assert cells["XC8"] == ["ctrl_RE", "ctrl_clknet_1_0__leaf_CLK", "0", "vdd", "vdd", "0", "sg13g2_dfrbpq_1"]
+    wires = sorted(line.split()[1] for line in lines if line.startswith("XCW"))
+    assert wires == ["clk", "ctrl_clknet_0_CLK", "ctrl_toggle", "go"]
+    assert flop == "ctrl_toggle"
+
+
+def test_go_path_reads_continued_lines():
+    from model import decks
+    text = control_netlist().replace("X7 GO toggle VDDL VSS sg13g2_buf_1", "X7 GO toggle\n+ VDDL VSS sg13g2_buf_1")
+    lines, _ = decks.go_path(text, decks.cell_pins(text))
+    assert "XC7 go ctrl_toggle vdd 0 sg13g2_buf_1" in lines
+
+
+@pytest.mark.parametrize("change", [
+    ("X7 GO toggle VDDL VSS sg13g2_buf_1", ""),
+    ("X5 toggle clknet_1_0__leaf_CLK", "X5 toggle REN"),
+    ("X6 toggle_n toggle VDDL VSS sg13g2_inv_1", "X6 toggle_n toggle VSS sg13g2_inv_1"),
+    (".subckt helda_ctrl", ".subckt helda_other"),
+])
+def test_go_path_that_cannot_be_traced_fails(change):
+    # GO without a driver, a flop clocked off the clock tree, a garbled cell, no control
+    from model import decks
+    text = control_netlist().replace(*change)
+    with pytest.raises(ModelError):
+        decks.go_path(text, decks.cell_pins(text))
+
+
+def test_go_path_without_the_kit_cells_fails():
+    from model import decks
+    with pytest.raises(ModelError):
+        decks.go_path(control_netlist(), {})
 
 
 def test_edge_source_keeps_only_the_corners():
