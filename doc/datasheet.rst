@@ -14,7 +14,7 @@ sense instant follows the cell current over process, supply and temperature. The
 is synthesised, placed and routed by the kit's stock OpenROAD flow.
 
 Every figure below names its source (extracted, schematic or model) and the run that made it.
-Unless a row says otherwise, the figures come from ``.ci/run`` of commit a7f33fd on a clean
+Unless a row says otherwise, the figures come from ``.ci/run`` of commit 2071e15 on a clean
 clone, held to two cores of one machine, called the sign-off run here. In that run column 0 with
 the reference column and the cell are simulated from their extracted layouts, the other fifteen
 columns, the replica, decoders and timing from their schematics with extracted wire loads, and
@@ -33,7 +33,7 @@ Operating conditions
    * - Temperature
      - -20 to 85 C
    * - Clock
-     - 80 MHz (12.5 ns), high phase at least 5 ns, shown with a 5 ns high phase
+     - 80 MHz (12.5 ns), high and low phase each at least 5 ns, so a high phase of 5 to 7.5 ns
    * - Load on each RDATA pin
      - 20 fF
 
@@ -48,7 +48,7 @@ Pins
      - Function
    * - CLK
      - in
-     - clock, rising edge, high phase at least 5 ns
+     - clock, rising edge, high and low phase each at least 5 ns
    * - RST_N
      - in
      - asynchronous reset of the control, active low, asserted only while CLK is low
@@ -75,6 +75,48 @@ Pins
      - ground
      - common
 
+Every input may change at the rising edge of CLK itself, so your own flops on the same clock can
+drive HELDA directly. The control's flow repairs hold on every input path against its clock tree,
+and the table gives the setup and hold times at the pins, measured on the routed control's
+transistors with 200 ohm sources and 50 ps edges (``make pin-timing``, ``doc/pin_timing.rst``).
+Each figure is the worst of tt, ss and ff and of the input's rising and falling edge. A negative
+hold time means that the input may change that long before the edge. The other address and data
+bits go through the same flop cells and repair and were not measured alone.
+
+.. list-table:: Input timing at the pins
+   :header-rows: 1
+
+   * - Input
+     - Setup, 1.08 to 1.32 V
+     - Hold, 1.08 to 1.32 V
+     - Setup, 0.9 V
+     - Hold, 0.9 V
+   * - RADDR0
+     - 281 ps
+     - -96 ps
+     - 571 ps
+     - -226 ps
+   * - WDATA0
+     - 326 ps
+     - -116 ps
+     - 616 ps
+     - -231 ps
+   * - REN
+     - 276 ps
+     - -86 ps
+     - 596 ps
+     - -186 ps
+   * - WEN
+     - 257 ps
+     - -82 ps
+     - 522 ps
+     - -187 ps
+   * - RST_N release (recovery, removal)
+     - 608 ps
+     - -64 ps
+     - 1175 ps
+     - -162 ps
+
 RST_N must be asserted and released while CLK is low. A reset in the high phase clears the write
 address and data under an open write wordline, and the row being written can then take a mix of
 old and new data. With CLK stopped low, a reset is safe at any time.
@@ -100,6 +142,11 @@ released and the sense amplifiers enabled until about 2.0 ns after CLK falls (0.
 after the rising edge. The hold times come from copies of the pattern deck at ss and of the
 access deck at ff (extracted slice, routed control) and are given in the design notes, and the
 7.3 ns from the sign-off run's pattern at ss 0.9 V (extracted).
+
+The precharge takes what is left of the low phase after the held release, so the low phase must
+be at least 5 ns, and at 80 MHz the high phase may be 5 to 7.5 ns. The pattern at ss -20 C
+0.9 V with a 7.5 ns high phase read every bit right, with RDATA valid 7.26 ns after the edge
+(``make long-high``, extracted slice, routed control, outside CI).
 
 A read of the address that is written in the same cycle returns the new word (write-through).
 RDATA is not held across cycles without a read. In such a cycle it shows the last word read or,
@@ -161,6 +208,15 @@ and temperature.
      - 0
      - extracted
    * - Bit errors, checkerboard, inverse and read-modify-write at 80 MHz
+     - 0.9 V
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - Bit errors, every input changing as CLK rises, six cycles with a write-through
      - 0.9 V
      - 0
      - 0
@@ -306,22 +362,25 @@ The noise sigma in these errors is an estimate, 0.04 to 0.07 mV. The read end is
 instant, the latch's resolution at the margin of a 6-sigma bit and the SR latch, from the clock
 edge.
 
-The read must also end 6 sigma inside the 5 ns high phase, with a sigma from the replica pair,
-the sense inverter and the delay chain, which are common to the whole macro. The lowest supply
-where both the error (at most 1e-9) and that timing hold is 0.809 V at tt, 0.906 V at ss and
-0.837 V at sf, each bound by the timing, and at most 0.80 V at ff and fs, where both hold at the
-bottom of the model's grid. The stretch goal of 0.85 V is missed at ss. The model does not count
-the release held past CLK fall, so at ss its timing bound is stricter than the circuit's, which
-reads without error at 0.9 V.
+The read must also end 6 sigma inside the window that the circuit has: the 5 ns high phase plus
+the timing block's hold of the release after CLK falls, both from the model's own transient of
+the timing block at that corner and supply, with GO from the routed control's clock tree, toggle
+flop and hold buffer and RWLE loaded by the read decoder. The read end's sigma comes from the
+replica pair, the sense inverter and the delay chain, which are common to the whole macro. At
+0.9 V the window is 6.38 ns (ff) to 6.95 ns (ss), and at ss the read ends 5.92 ns after the
+edge. The lowest supply where both the error (at most 1e-9) and that timing hold is 0.772 V at
+tt, 0.876 V at ss, 0.798 V at sf, 0.733 V at fs and 0.650 V at ff, each bound by the read end.
+The stretch goal of 0.85 V is missed at ss.
 
 .. image:: model_sweeps.png
 
-The curves come from ``make model-sweeps`` (``doc/model_sweeps.csv``) at tt over supply and
-temperature, run on the circuits of commit a7f33fd. The model failed at 1.32 V at -20 C and 27 C, where the bitline of its capacitance
-deck stops falling steadily, and these points are recorded as failed. Over the thirty-sample
-runs the model's offset sigma is below the in-situ offset's at ss (3.15 against 4.59 mV) and
-above it at ff (8.75 against 5.62 mV). At ss the differential sets the margin's sigma (26.8 mV),
-so the model's margin there is about 1 mV optimistic, and at ff its margins are pessimistic.
+The curves come from ``make model-sweeps`` (``doc/model_sweeps.csv``) at tt, each temperature
+from 1.32 V down to the first supply at which the macro does not read: 0.6 V at -20 C and 0.5 V
+at 27 C and 85 C. At 0.6 V and 27 C the model solves but the transistor read beside it does not,
+and the file says so. Over the thirty-sample runs the model's offset sigma is below the in-situ
+offset's at ss (3.2 against 4.6 mV) and above it at ff (8.7 against 5.6 mV). At ss the
+differential sets the margin's sigma (about 27 mV), so the model's margin there is about 1 mV
+optimistic, and at ff its margins are pessimistic.
 
 Layout
 ------
@@ -365,14 +424,13 @@ What is not covered
 - Only column 0 and the reference column are drawn. The other fifteen columns, the replica,
   decoders, timing and routed control are simulated from their netlists with extracted or
   estimated wire loads, and the whole macro has no layout, abstract or Liberty view.
-- The control's timing at 0.9 V is shown by the pattern bench on transistors, because the kit
-  has no 0.9 V Liberty.
+- The control's timing at 0.9 V is shown by the transistor benches, because the kit has no
+  0.9 V Liberty.
 - Noise in every error probability is an estimate from ``.noise``.
-- The model does not solve at 1.32 V at -20 C and 27 C (see above).
-- Every bench runs the clock with a 5 ns high phase. A longer high phase at 80 MHz leaves less
-  of the low phase for the precharge, which starts up to 2.0 ns after CLK falls, and was not
-  simulated.
-- The planted copy of a deck without initial conditions fails with a simulator error rather than
-  by its figure, so the sign-off tool does not count it as caught.
+- Every signed-off bench runs the clock with a 5 ns high phase. The 7.5 ns high phase was run
+  once at ss -20 C 0.9 V outside CI (``make long-high``), with no bit error.
+- Setup and hold were measured on one address bit, one data bit, REN, WEN and RST_N at tt, ss
+  and ff, not on sf and fs.
 - The crossed corners in ``doc/crossed_corners.rst`` hold no pattern, power or leakage run, and
   their cell and sense results come from a pass before the routed control went into the decks.
+  They were not run again with the input hold buffers.

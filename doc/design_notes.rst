@@ -517,9 +517,13 @@ mode falls to VDD/2 instead gave 9.17 mV at ss and 6.21 mV at ff and was not tak
 
 At 1.32 V the model's capacitance deck stops: once the line has fallen, leakage lifts it by about
 0.1 mV a step, below the test current's fade, and the deck's check that each line falls
-steadily fails. The own-supply run for ``model_vmin`` therefore starts at 0.9 V and adds 0.8 V
-where 0.9 V holds both conditions, so 1.32 V is solved only where 0.9 V fails. ``make
-model-sweeps`` records the failed points at tt 1.32 V -20 C and 27 C.
+steadily fails. The own-supply run for ``model_vmin`` therefore started at 0.9 V and added 0.8 V
+where 0.9 V held both conditions, so 1.32 V was solved only where 0.9 V failed. ``make
+model-sweeps`` recorded the failed points at tt 1.32 V -20 C and 27 C. The cause was the sense
+input's isolation device, which turns off once RBL falls below its threshold with ISO at 0 V
+and strands the input near 0.6 V, whose leakage then lifts RBL. Each line is now judged and
+measured only down to 10 % of the supply, the lowest level that the model's curve uses, and the
+model solves at 1.32 V at every temperature (the read model below).
 
 Routed control and the access time
 ----------------------------------
@@ -568,8 +572,9 @@ after CLK. The wider gates from GO to RWLE stay in, and GO keeps its hold buffer
 and the SDC are unchanged. On the cut deck SAE rises 4.90 ns after CLK and the probed latch
 of bit 5 resolves fully. ``signoff sim signoff/helda.toml access --corner ff`` then gave an address gap of
 233 ps and read_access of 2.36 ns at 1.08 V, and the power at tt rose from 0.386 to 0.404 mW.
-The model still bounds the read end by the 5 ns high phase, so it does not count the stretch:
-its read end at ss 0.9 V is 4.89 ns and its vmin at ss 0.906 V, bound by timing.
+The model then still bounded the read end by the 5 ns high phase, so it did not count the
+stretch: its read end at ss 0.9 V was 4.89 ns and its vmin at ss 0.906 V, bound by timing. The
+read model's window, below, now counts it.
 
 In the sign-off run of commit a7f33fd (two cores of the same machine, extracted slice, routed
 control) the pattern read no wrong bit at any corner at 0.9 V, with the address gap at 0.9 V
@@ -693,3 +698,34 @@ pattern at ss -20 C 0.9 V with a 7.5 ns high phase read every bit right, with RD
 deck with that high phase and runs it by ``signoff sim crossed/long_high.toml``, extracted slice,
 routed control with the input hold buffers, 1,231 s of ngspice CPU). The same deck with a 5 ns
 high phase gave 0 errors and 7.26 ns as well.
+
+Read window and GO path of the model
+------------------------------------
+
+The model bounded the read end by the 5 ns high phase, although the timing block holds the
+release until about 2.0 ns after CLK falls at ss 0.9 V. Its timing deck now lets CLK fall once
+the latches have resolved, and the same transient gives the hold from CLK falling to PCHB
+falling, so the read window is the high phase plus that hold at each corner and supply. The
+replica must also trip before the wordline closes, which never binds.
+
+The same deck drove the timing block's GO from a bare kit flop clocked straight from CLK and left
+RWLE without the read decoder. At ss 0.9 V GO then came 0.60 ns after CLK instead of about
+1.55 ns, the read ended about 1 ns early, and vmin_v at ss read 0.837 V. The deck now holds the
+routed control's cells from CLK to GO (the clock tree, the GO toggle flop and its hold buffer,
+and every cell loading those nets) with the nets' wire capacitance, traced from
+``build/ctrl/helda_ctrl.sp``, and the read decoder on RWLE with the margin bench's loads on
+every wordline. At ss 0.9 V the model's RWLE, ISO and SAE then came within 0.12 ns of the
+whole-macro pattern (RWLE 2.25 ns, ISO 4.69 against 4.56 to 4.63 ns, SAE 4.98 against 4.89 to
+4.95 ns), later, which is the safe side. The whole control in the deck gave the same GO
+(1.544 against 1.551 ns) for 22 s of CPU against 3 s a deck. vmin_v at ss is now 0.876 V, bound
+by the read end, above the stretch goal of 0.85 V (``signoff sim`` of the model at the five
+corners, extracted slice).
+
+Other faults met on the way: the latch at ss -20 C 0.75 V "did not resolve 10 mV" because the
+timing deck ended 1.13 ns after SAE where the latch needs 1.96 ns, and it now runs past the held
+release. The steps deck's stop time, printed to six digits, could land past the sense instant
+and drop up to 50 ps of current from the edge charge (at ff 0.9 V RBL's edge lift read 21.4 or
+37.5 mV by rounding). The integration window now takes its last point. At tt -20 C 0.6 V REF
+falls by 78 % of the supply before the sense instant, past the capacitance deck's 0.55 share for
+REF, which is now 0.8. A point where the latch still does not resolve prints "no read" and the
+supply walk goes on.

@@ -40,42 +40,45 @@ them (capacitance only), with the other fifteen columns, the replica, the decode
 as schematics whose wire loads are taken from the extracted column, and the control as the
 routed netlist of the stock flow with each net's capacitance from its SPEF. The Source column
 names the netlist of the block that sets the figure. The table's figures come from one run of `.ci/run`
-on a clean clone of commit a7f33fd with an empty HOME, held to two cores of this machine
-(`taskset -c 0,1`), called the sign-off run below. It ended with exit 0, `SIGNOFF OPEN`
-for `signoff/helda.toml`, because the planted copy of a deck without initial conditions is a
-listed miss in `signoff/pending`, and `SIGNOFF PASS` for `signoff/slice.toml`. The commits
-after it change only documents, the plots, the crossed corners' results outside CI and the
-layout prerequisite of `make model-sweeps`.
+on a clean clone of commit 2071e15 with an empty HOME, held to two cores of this machine
+(`taskset -c 0,1`), called the sign-off run below. It ended with exit 0 and `SIGNOFF PASS` for
+both `signoff/helda.toml` and `signoff/slice.toml`. The commits after it change only documents.
 
 | Row | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
 | function_typical: bit errors, write and read back both values and a write-through | 0 | 0 | tt 1.2 V | extracted slice, routed control |
 | function_corners: the same at each corner's supply | 0 | 0 at all five | every corner | extracted slice, routed control |
-| read_access: clock to valid RDATA at 1.08 V | at most 4 ns | 3.78 ns (tt 2.96, sf 2.96, fs 2.98, ff 2.36 ns) | ss -20 C | extracted slice, routed control |
+| read_access: clock to valid RDATA at 1.08 V | at most 4 ns | 3.77 ns (tt 2.95, sf 2.96, fs 2.97, ff 2.36 ns) | ss -20 C | extracted slice, routed control |
 | pattern: checkerboard, inverse, read-modify-write at 80 MHz, 0.9 V | 0 bits | 0 at all five | every corner | extracted slice, routed control |
 | read_margin_mv: mean less 5 sigma of the margin, 30 samples each | at least 20 mV | 109.7 mV (margin0 at ff: 179.5 mV, sigma 14.0 mV) | ff 85 C 0.9 V | extracted slice |
 | margin0 and margin1 at ss, margin1 at ff: mean (sigma), mean less 5 sigma | | 296.8 (27.3), 160.1; 238.6 (7.8), 199.4; 169.9 (6.6), 136.7 mV | | extracted slice |
 | write_trip_mv: mean less 5 sigma, each side, 30 samples | at least 100 mV | 110.6 mV on the QB side (mean 183.9, sigma 14.7 mV), 141.4 mV on the Q side | ss -20 C 0.9 V | extracted cell |
 | power: array and periphery, a read and a write each cycle at 80 MHz | at most 0.7 mW | 0.404 mW (VDDA 0.110, VDD 0.293 mW) | tt 1.2 V 27 C | extracted slice |
 | standby_leakage: VDDA, clock stopped, worse of two patterns | at most 2 uA | 1.70 uA (VDD 1.83 uA beside it) | ff 1.32 V 85 C | extracted slice |
-| model_agreement: model against the transistor read, worse stored value, 0.9 V | within 15 % | 9.66 % (tt 8.10, ss 6.99, sf 7.27, fs 8.53 %) | ff | model against extracted slice |
-| model_vmin (stretch): supply for 1e-9 per bit and a read end 6 sigma inside the high phase | at most 0.85 V | 0.906 V at ss, bound by timing (tt 0.809, sf 0.837 V; ff and fs at or below 0.80 V, the grid's floor) | ss | model |
-| model_margin (project row): the model's margin, mean less 5 sigma, 0.9 V | at least 20 mV | 92.0 mV (tt 121.7, ss 138.4, sf 116.1, fs 120.6 mV) | ff | model |
+| model_agreement: model against the transistor read, worse stored value, 0.9 V | within 15 % | 9.46 % (tt 7.96, ss 6.95, sf 7.06, fs 8.11 %) | ff | model against extracted slice |
+| model_vmin (stretch): supply for 1e-9 per bit and a read end 6 sigma inside the high phase plus the held release | at most 0.85 V | 0.876 V at ss, missed, bound by the read end (tt 0.772, sf 0.798, fs 0.733, ff 0.650 V) | ss | model |
+| model_margin (project row): the model's margin, mean less 5 sigma, 0.9 V | at least 20 mV | 93.8 mV (tt 120.8, ss 138.8, sf 114.3, fs 121.7 mV) | ff | model |
 | logic_bench and logic_reset: failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL in Icarus |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.039 ns, 0.045 ns (worse of setup and hold) | | routed control, stock flow |
-| address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 233 ps (at 0.9 V: 483 ps) | ff | schematic timing and decoders, routed control |
-| reference_slope (project row): REF fall over a '0' bitline's, whole macro | 0.45 to 0.55 | 0.454 to 0.479 | ss | extracted slice |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.036 ns, 0.023 ns (worse of setup and hold, inputs from 0 ns after the edge) | | routed control, stock flow |
+| address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 231 ps (at 0.9 V: 478 ps) | ff |
+| edge_inputs (project row): bit errors with every input changing as CLK rises, 0.9 V | 0 bits | 0 at all five | every corner | extracted slice, routed control |
+| leakage_start (project row): cells of the leakage deck off their written value at its start check | 0 | 0 | ff 1.32 V 85 C | extracted slice | schematic timing and decoders, routed control |
+| reference_slope (project row): REF fall over a '0' bitline's, whole macro | 0.45 to 0.55 | 0.454 to 0.480 | ss | extracted slice |
 | reference_slope (slice row): the same on the slice alone, `benches/slice.sp` | 0.45 to 0.55 | 0.479 (ss), 0.499 (tt), 0.517 (ff) | ff | extracted slice |
 | sense_offset_sigma (project row), 30 samples at 0.9 V | at most 6 mV | 4.81 mV (ss: 4.20 mV) | tt | schematic amplifier |
 
-The routed control's clock tree and the hold buffer on GO put RWLE 2.5 ns after CLK at ss -20 C
-0.9 V (a three-cycle copy of the pattern deck of commit dd83065's run, extracted slice, routed
-control), so SAE rises near the end of the 5 ns high phase. The timing block therefore holds the
-lines released, and SAE high, until about 2.0 ns after CLK falls at ss 0.9 V (the same cut deck)
-and 0.8 ns at ff 85 C 1.32 V (a copy of the access deck), and the latches resolve before the
-precharge starts. RDATA at ss 0.9 V is valid 7.26 ns after CLK in the pattern of the sign-off run
-(extracted slice), and the model, which still bounds the read by the 5 ns high phase, reads its
-vmin at ss as 0.906 V in the same run, bound by timing (`doc/design_notes.rst`).
+The routed control's clock tree and the hold buffer on GO put RWLE about 2.25 ns after CLK at
+ss -20 C 0.9 V, so SAE rises near the end of the 5 ns high phase. The timing block therefore
+holds the lines released, and SAE high, until about 2.0 ns after CLK falls at ss 0.9 V and
+0.8 ns at ff 85 C 1.32 V, and the latches resolve before the precharge starts. The model reads
+the same window from its own transient of the timing block, with GO from the routed control's
+clock path, and its vmin at ss is bound by that read end (`doc/design_notes.rst`).
+
+Every input may change at the rising edge of CLK. The control's SDC gives every input a minimum
+delay of 0, so the stock flow puts hold buffers on the input paths against the clock tree, and
+the edge bench, whose inputs all change as CLK rises, reads every bit right at 0.9 V at every
+corner. With the earlier control, which assumed inputs 1 ns after the edge, the same deck read
+48 of its 64 bits wrong at tt 0.9 V. The measured setup and hold times are under Pins.
 
 The margin bench holds the timing, replica, read decoder, the extracted slice and fifteen dummy
 bitlines, each with its own sense amplifier on REF. The margin is RBL minus REF as ISO crosses
@@ -88,8 +91,8 @@ simulations at that corner, are in `doc/datasheet.rst`, and every error probabil
 a noise sigma that is an estimate from `.noise`.
 
 The routed control is what ran: in the run folder of the access bench at tt of the sign-off run,
-`cells.spice` holds `helda_ctrl` as 115 cells with the clock tree `clknet_0_CLK` (one root and
-eight leaf `sg13g2_buf_4`) and 156 `cparasitic` wire loads, and `helda_slice` as one flat
+`cells.spice` holds `helda_ctrl` with the clock tree `clknet_0_CLK`, its hold buffers and 242
+`cparasitic` wire loads, and `helda_slice` as one flat
 subcircuit of 451 devices (`xtop.xmac.xs0.xcol_xc0_q` names a cell of column 0).
 
 ### The drawn slice
@@ -128,9 +131,11 @@ failure stands in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make` | takes the control through the stock flow, draws the slice, writes the bench decks and runs the whole-macro access bench at tt, reporting each of its two runs as it finishes |
-| `make check` | builds everything from source, runs pytest, then `signoff run` on every configuration in `signoff/`, 145.7 CPU-minutes and 74 minutes on two cores in the sign-off run (Simulation cost) |
+| `make check` | builds everything from source, runs pytest, then `signoff run` on every configuration in `signoff/`, 162.0 CPU-minutes and 82 minutes on two cores in the sign-off run (Simulation cost) |
 | `make ctrl` | runs the stock OpenROAD flow on `rtl/helda_ctrl.sv` into `build/flow` and writes the routed control with its wire capacitance to `build/ctrl/helda_ctrl.sp`, about 2 CPU-minutes |
-| `make model-sweeps` | runs the model at tt over supply and temperature outside CI and writes `doc/model_sweeps.csv`, about 15 CPU-minutes |
+| `make model-sweeps` | runs the model at tt at -20, 27 and 85 C, each from 1.32 V down to the first supply that does not read, outside CI, and writes `doc/model_sweeps.csv` and its plot, about 12 CPU-minutes |
+| `make pin-timing` | measures setup and hold of the inputs on the routed control at tt, ss and ff, each at 0.9 V and its own supply, outside CI, and writes `doc/pin_timing.rst`, about 21 CPU-minutes |
+| `make long-high` | runs the pattern at ss -20 C 0.9 V with a 7.5 ns high phase, the longest that the pin table allows at 80 MHz, outside CI, about 20 CPU-minutes |
 | `make crossed` | runs the crossed corners outside CI and writes `doc/crossed_corners.rst`, about an hour of CPU |
 | `make layout` | draws the slice and the cell into `build/layout` |
 | `make nodesets` | solves each deck's operating point again from the last sign-off run or `signoff sim` and rewrites the decks, after a netlist change |
@@ -146,7 +151,7 @@ testbench, compile `rtl/helda_macro_model.sv`, `rtl/helda_ctrl.sv` and `rtl/held
 
 | Pin | Direction | Function |
 |---|---|---|
-| CLK | in | clock, rising edge, high phase at least 5 ns |
+| CLK | in | clock, rising edge, high phase and low phase each at least 5 ns, so 5 to 7.5 ns high at 80 MHz |
 | RST_N | in | asynchronous reset of the control, active low, asserted only while CLK is low, because a reset in the high phase moves the write address and data under an open write wordline |
 | REN, RADDR[3:0] | in | read enable and address, sampled at the rising edge |
 | WEN, WADDR[3:0], WDATA[15:0] | in | write enable, address and data, sampled at the rising edge |
@@ -155,6 +160,22 @@ testbench, compile `rtl/helda_macro_model.sv`, `rtl/helda_ctrl.sv` and `rtl/held
 | VDD | supply | decoders, timing, replica column and sense amplifiers |
 | VDDL | supply | control logic |
 | VSS | ground | common |
+
+Every input may change at the rising edge of CLK itself, as a chip's own flops on the same clock
+change it. The setup and hold times below are measured at the pins on the routed control's
+transistors with its wire capacitance (`make pin-timing`, `doc/pin_timing.rst`), each the worst
+of tt, ss and ff and of the input's rising and falling edge. A negative hold time means that the
+input may change that long before the edge. For RST_N they are recovery and removal. WADDR and
+the other address and data bits were not measured alone. They go through the same flop cells and
+hold repair, and the edge bench changes all of them at the clock edge at every corner.
+
+| Input | Setup, 1.08 to 1.32 V | Hold, 1.08 to 1.32 V | Setup, 0.9 V | Hold, 0.9 V |
+|---|---|---|---|---|
+| RADDR[3:0] (RADDR0 measured) | 281 ps | -96 ps | 571 ps | -226 ps |
+| WDATA[15:0] (WDATA0 measured) | 326 ps | -116 ps | 616 ps | -231 ps |
+| REN | 276 ps | -86 ps | 596 ps | -186 ps |
+| WEN | 257 ps | -82 ps | 522 ps | -187 ps |
+| RST_N release | 608 ps | -64 ps | 1175 ps | -162 ps |
 
 A read of an address that is written in the same cycle returns the new word (write-through).
 RDATA is not held across cycles without a read. In such a cycle it shows the last word read or,
@@ -174,9 +195,10 @@ that was being written.
 | `model/` | the read model and its command bench (`python3 -m model`), and the sweeps of `make model-sweeps` |
 | `helda/logic.py`, `helda/flow_report.py` | the command benches of the control's testbenches and of the flow's reports |
 | `helda/progress.py`, `helda/cost.py`, `helda/plots.py` | progress of a run, the cost table below from the run logs, and the datasheet's plots |
-| `crossed/`, `helda/crossed.py` | the crossed corners' configuration, results and page |
+| `crossed/`, `helda/crossed.py` | the crossed corners' configuration, results and page, and `long_high.toml` for `make long-high` |
+| `pins/`, `helda/pintiming.py` | the pin timing deck, its configuration and results, and the runner of `make pin-timing` |
 | `tables/` | device tables generated by `helda/tables.py` |
-| `signoff/` | `helda.toml` and `slice.toml` with their locked limits, and `pending` |
+| `signoff/` | `helda.toml` and `slice.toml` with their locked limits, the locked `macro.limits.toml` of the macro not yet drawn, and `pending` |
 | `tests/` | pytest, its cases, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review findings, design notes, benches, crossed corners, model sweeps and plots |
 
@@ -188,68 +210,61 @@ a designer could make.
 | the sense amplifier's input pair at a quarter of its width | `helda.toml` | `sense_offset_sigma` |
 | the reference row's stacks at full strength in the netlist that the model simulates | `helda.toml` | `model_margin` |
 | the write-through flag loaded in every cycle instead of in read cycles only | `helda.toml` | `logic_bench` |
-| the leakage deck without its initial conditions and its guesses on the storage nodes | `helda.toml` | `standby_leakage` |
+| the leakage deck without its initial conditions and its guesses on the storage nodes | `helda.toml` | `leakage_start` |
 | the sense amplifier's tail device drawn without drain contacts | `slice.toml` | LVS |
 
-In the sign-off run the input-pair fault was caught with an offset sigma of 8.25 mV at tt, the
-model fault at every corner with margins of -94 to -177 mV, the logic fault with 280 failures,
-and the layout fault failed LVS. The copy of the leakage deck without initial conditions fails
-too, but with a simulator error rather than by its figure: every cell starts at the same
-metastable point and the transient stops at 2.35 ns as they all resolve together. `signoff` counts a run without a value as no catch, so that fault stands in
-`signoff/pending` as a listed miss.
+In the sign-off run all four faults of `signoff/helda.toml` were caught, and the layout fault
+failed LVS. The leakage deck pauses at 0.5 ns and counts the cells that have not held their
+written value, so the copy without initial conditions reads 512 such cells and fails
+`leakage_start` by its figure, where it used to stop with a simulator error.
 
 ## Simulation cost
 
-The whole macro with its routed control holds about 4,700 transistors (1,586 in the control). The
-sign-off run, `.ci/run` of commit a7f33fd on a clean clone with an empty HOME, held to two cores
-(`taskset -c 0,1`) of an eight-core machine on which no other simulation ran, took 145.7 CPU-minutes
-(144.8 user and 0.9 system, from `/usr/bin/time` over `.ci/run`) and 74.1 minutes of wall time,
-both configurations included. That is inside the 200 CPU-minute limit and the 180 CPU-minute aim,
-and the model bench with its planted fault took 5.5 CPU-minutes against its 10. The table is
-written by `python3 -m helda.cost build/signoff` from that run's logs: each row sums the last
-"Total elapsed time" that ngspice printed in each log of the bench.
+The whole macro with its routed control holds about 5,050 transistors (1,930 in the control, of
+which 348 are the 87 hold buffers on the input paths). The sign-off run, `.ci/run` of commit
+2071e15 on a clean clone with an empty HOME, held to two cores (`taskset -c 0,1`) of an
+eight-core machine, took 162.0 CPU-minutes (161.2 user and 0.9 system, from `/usr/bin/time`
+over `.ci/run`) and 81.9 minutes of wall time, both configurations included. No other simulation
+ran during it, apart from the last minutes of one model run on other cores at its start. That is
+inside the 200 CPU-minute limit and the 180 CPU-minute aim, and the model bench with its planted
+fault took 7.5 CPU-minutes against its 10. The table is written by `python3 -m helda.cost
+build/signoff` from that run's logs: each row sums the last "Total elapsed time" that ngspice
+printed in each log of the bench.
 
 | Configuration | Bench | Runs | CPU-minutes | CPU-seconds a run |
 |---|---|---|---|---|
-| helda | pattern | 5 | 72.4 | 868.7 |
-| helda | access | 10 | 34.7 | 208.1 |
-| helda | margin | 60 | 20.4 | 20.4 |
-| helda | power | 1 | 4.1 | 244.0 |
-| helda | model | 10 | 3.8 | 22.9 |
-| helda | faults/leakage_no_initial_conditions/run/leakage | 1 | 1.9 | 115.2 |
-| helda | faults/model_reference_strength/run/model | 5 | 1.7 | 20.8 |
-| helda | sense | 60 | 1.3 | 1.3 |
-| helda | faults/sense_input_pair/run/sense | 60 | 1.3 | 1.3 |
-| helda | leakage | 1 | 1.1 | 67.3 |
+| helda | pattern | 5 | 74.2 | 890.9 |
+| helda | access | 10 | 37.8 | 226.8 |
+| helda | margin | 60 | 19.8 | 19.8 |
+| helda | edge | 5 | 11.6 | 138.8 |
+| helda | model | 10 | 5.7 | 33.9 |
+| helda | power | 1 | 4.2 | 252.9 |
+| helda | faults/model_reference_strength/run/model | 5 | 1.8 | 21.2 |
+| helda | leakage | 1 | 1.2 | 72.3 |
+| helda | sense | 60 | 1.2 | 1.2 |
+| helda | faults/sense_input_pair/run/sense | 60 | 1.1 | 1.1 |
+| helda | faults/leakage_no_initial_conditions/run/leakage | 1 | 0.6 | 34.9 |
 | slice | slice | 3 | 0.2 | 3.8 |
 | helda | wtrip | 30 | 0.1 | 0.3 |
-| all | | 246 | 143.1 | |
+| all | | 251 | 159.4 | |
 
 The other 2.6 CPU-minutes are the flow, synthesis, the layout, pytest, Icarus, the measurements
 and `signoff` itself. The access bench runs its deck twice at ss and sf, once at the corner's
 own supply and once for the 1.08 V rows, and the two runs are the same deck (about 7
-CPU-minutes). A later `.ci/run` of commit fab8c9c, whose circuits and benches are the same, on
-seven cores of the same machine ended with exit 0 and the same two verdicts, in 140.3
-CPU-minutes and 23.6 minutes of wall time.
-
-The same machine is not equally fast on every day. The run of commit dd83065, whose decks differ
-only in the timing block and its operating point guesses, took 285.8 CPU-minutes on eight cores, with the access
-deck at tt at 372 s against 219 s in the sign-off run, and `doc/design_notes.rst` records the
-solver options tried then. On a host that slow a two-core run would take about 145 minutes, past
-CI's 120.
+CPU-minutes). The same machine is not equally fast on every day: the run of commit dd83065 took
+285.8 CPU-minutes on eight cores, and on a host that slow a two-core run would pass CI's 120
+minutes.
 
 ## Status
 
 Every block is in transistors, the control is placed and routed by the stock flow and simulated
 as its routed netlist, and column 0 with the reference column and the cell are drawn, DRC clean,
 LVS matched and simulated after extraction. Every binding row of the specification is met at
-every corner, the pattern at 0.9 V included. The model agrees with the transistors within 9.7 % at
-every corner, the control's testbench and reset test pass, the flow closes with no violation and
-positive slack at both corners, and the sign-off run took 145.7 CPU-minutes on two cores.
-`signoff/slice.toml` ends in `SIGNOFF PASS`. `signoff/helda.toml` ends in `SIGNOFF OPEN`, because
-one item is open and listed in `signoff/pending`: the planted copy of a deck without initial
-conditions fails with a simulator error rather than by its figure, so `signoff` does not count it
-as caught.
+every corner, the pattern at 0.9 V included, and every input may change at the rising edge of
+CLK, with its hold time at the pins below zero at every corner and at 0.9 V. The model reads its
+window from the timing block's own transient and agrees with the transistors within 9.5 % at
+every corner. Both configurations end in `SIGNOFF PASS`, and every planted fault is caught by a
+figure. `signoff/pending` lists only the blocks that are not drawn yet.
 
-The stretch row `model_vmin` reads 0.906 V at ss, above its 0.85 V, bound by timing. The datasheet
-is `doc/datasheet.rst`.
+The stretch row `model_vmin` reads 0.876 V at ss, above its 0.85 V, bound by the read end. The
+datasheet is `doc/datasheet.rst`.
