@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from helda import benchgen
+from helda.ctrl_spice import join_continuations
 from model.equations import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -187,14 +188,8 @@ CONTROL_PORTS = {"CLK": "clk", "GO": "go", "VDDL": "vdd", "VSS": "0"}
 
 
 def spice_lines(text):
-    """Lines of a SPICE text with continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
+    """Lines of a SPICE text with continuations joined, each stripped."""
+    return [line.strip() for line in join_continuations(text)]
 
 
 def cell_pins(text):
