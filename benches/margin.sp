@@ -154,7 +154,7 @@ RREFS ref_src ref 1e9
 .ic v(xsd15.srq)=0 v(xsd15.srqb)={vdd}
 
 * margin operating point as shares of the supply, written by helda/nodesets.py
-* from ss_vdd_0.9_sample_1 at 0.9 V
+* from ff_vdd_0.9_sample_1 at 0.9 V
 .nodeset v(bl_src)={1.0000*vdd} v(clk)={0.0000*vdd} v(clk_src)={0.0000*vdd} v(dbl1)={1.0000*vdd} v(dbl2)={1.0000*vdd} v(dbl3)={1.0000*vdd}
 .nodeset v(dbl4)={1.0000*vdd} v(dbl5)={1.0000*vdd} v(dbl6)={1.0000*vdd} v(dbl7)={1.0000*vdd} v(dbl8)={1.0000*vdd} v(dbl9)={1.0000*vdd}
 .nodeset v(dbl10)={1.0000*vdd} v(dbl11)={1.0000*vdd} v(dbl12)={1.0000*vdd} v(dbl13)={1.0000*vdd} v(dbl14)={1.0000*vdd} v(dbl15)={1.0000*vdd}
@@ -162,65 +162,67 @@ RREFS ref_src ref 1e9
 .nodeset v(dq7)={0.0000*vdd} v(dq8)={0.0000*vdd} v(dq9)={0.0000*vdd} v(dq10)={0.0000*vdd} v(dq11)={0.0000*vdd} v(dq12)={0.0000*vdd}
 .nodeset v(dq13)={0.0000*vdd} v(dq14)={0.0000*vdd} v(dq15)={0.0000*vdd} v(go)={0.0000*vdd} v(go_src)={0.0000*vdd} v(iso)={0.0000*vdd}
 .nodeset v(pchb)={0.0000*vdd} v(q0)={0.0000*vdd} v(ra0)={0.0000*vdd} v(ra0_src)={0.0000*vdd} v(ra1)={0.0000*vdd} v(ra2)={0.0000*vdd}
-.nodeset v(ra3)={0.0000*vdd} v(rbl0)={1.0000*vdd} v(rblr)={1.0000*vdd} v(re)={1.0000*vdd} v(ref)={1.0000*vdd} v(ref_src)={1.0000*vdd}
+.nodeset v(ra3)={0.0000*vdd} v(rbl0)={0.9999*vdd} v(rblr)={0.9999*vdd} v(re)={1.0000*vdd} v(ref)={1.0000*vdd} v(ref_src)={1.0000*vdd}
 .nodeset v(rwl0)={0.0000*vdd} v(rwl1)={0.0000*vdd} v(rwl2)={0.0000*vdd} v(rwl3)={0.0000*vdd} v(rwl4)={0.0000*vdd} v(rwl5)={0.0000*vdd}
 .nodeset v(rwl6)={0.0000*vdd} v(rwl7)={0.0000*vdd} v(rwl8)={0.0000*vdd} v(rwl9)={0.0000*vdd} v(rwl10)={0.0000*vdd} v(rwl11)={0.0000*vdd}
 .nodeset v(rwl12)={0.0000*vdd} v(rwl13)={0.0000*vdd} v(rwl14)={0.0000*vdd} v(rwl15)={0.0000*vdd} v(rwle)={0.0000*vdd} v(rwlr)={0.0000*vdd}
 .nodeset v(sae)={0.0000*vdd} v(wbl0)={0.0000*vdd} v(wblb0)={1.0000*vdd} v(we)={0.0000*vdd} v(wwle)={0.0000*vdd} v(xdec.a0b)={1.0000*vdd}
 .nodeset v(xdec.a1b)={1.0000*vdd} v(xdec.a2b)={1.0000*vdd} v(xdec.a3b)={1.0000*vdd} v(xdec.h0)={1.0000*vdd} v(xdec.h1)={0.0000*vdd} v(xdec.h2)={0.0000*vdd}
-.nodeset v(xdec.h3)={0.0000*vdd} v(xdec.l0)={1.0000*vdd} v(xdec.l1)={0.0000*vdd} v(xdec.l2)={0.0000*vdd} v(xdec.l3)={0.0000*vdd} v(xdec.xh0.mid)={0.0000*vdd}
-.nodeset v(xdec.xh0.yb)={0.0000*vdd} v(xdec.xh1.mid)={0.8402*vdd} v(xdec.xh1.yb)={1.0000*vdd} v(xdec.xh2.mid)={0.0000*vdd} v(xdec.xh2.yb)={1.0000*vdd} v(xdec.xh3.mid)={0.0532*vdd}
-.nodeset v(xdec.xh3.yb)={1.0000*vdd} v(xdec.xl0.mid)={0.0000*vdd} v(xdec.xl0.yb)={0.0000*vdd} v(xdec.xl1.mid)={0.8393*vdd} v(xdec.xl1.yb)={1.0000*vdd} v(xdec.xl2.mid)={0.0000*vdd}
-.nodeset v(xdec.xl2.yb)={1.0000*vdd} v(xdec.xl3.mid)={0.0269*vdd} v(xdec.xl3.yb)={1.0000*vdd} v(xdec.xw0.mid1)={0.0000*vdd} v(xdec.xw0.mid2)={0.0000*vdd} v(xdec.xw0.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw1.mid1)={0.0460*vdd} v(xdec.xw1.mid2)={0.0000*vdd} v(xdec.xw1.wlb)={1.0000*vdd} v(xdec.xw2.mid1)={0.0305*vdd} v(xdec.xw2.mid2)={0.0000*vdd} v(xdec.xw2.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw3.mid1)={0.0332*vdd} v(xdec.xw3.mid2)={0.0000*vdd} v(xdec.xw3.wlb)={1.0000*vdd} v(xdec.xw4.mid1)={0.4078*vdd} v(xdec.xw4.mid2)={0.4078*vdd} v(xdec.xw4.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw5.mid1)={0.0470*vdd} v(xdec.xw5.mid2)={0.0134*vdd} v(xdec.xw5.wlb)={1.0000*vdd} v(xdec.xw6.mid1)={0.0513*vdd} v(xdec.xw6.mid2)={0.0161*vdd} v(xdec.xw6.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw7.mid1)={0.0573*vdd} v(xdec.xw7.mid2)={0.0124*vdd} v(xdec.xw7.wlb)={1.0000*vdd} v(xdec.xw8.mid1)={0.4114*vdd} v(xdec.xw8.mid2)={0.4114*vdd} v(xdec.xw8.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw9.mid1)={0.0515*vdd} v(xdec.xw9.mid2)={0.0111*vdd} v(xdec.xw9.wlb)={1.0000*vdd} v(xdec.xw10.mid1)={0.0545*vdd} v(xdec.xw10.mid2)={0.0297*vdd} v(xdec.xw10.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw11.mid1)={0.0589*vdd} v(xdec.xw11.mid2)={0.0080*vdd} v(xdec.xw11.wlb)={1.0000*vdd} v(xdec.xw12.mid1)={0.3997*vdd} v(xdec.xw12.mid2)={0.3997*vdd} v(xdec.xw12.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw13.mid1)={0.0468*vdd} v(xdec.xw13.mid2)={0.0167*vdd} v(xdec.xw13.wlb)={1.0000*vdd} v(xdec.xw14.mid1)={0.0631*vdd} v(xdec.xw14.mid2)={0.0204*vdd} v(xdec.xw14.wlb)={1.0000*vdd}
-.nodeset v(xdec.xw15.mid1)={0.0681*vdd} v(xdec.xw15.mid2)={0.0181*vdd} v(xdec.xw15.wlb)={1.0000*vdd} v(xrep.xs0.stack)={0.0000*vdd} v(xrep.xs1.stack)={0.0000*vdd} v(xrep.xs2.stack)={0.0000*vdd}
-.nodeset v(xrep.xs3.stack)={0.0000*vdd} v(xrep.xs4.stack)={0.0000*vdd} v(xrep.xs5.stack)={0.0000*vdd} v(xrep.xs6.stack)={0.0000*vdd} v(xrep.xs7.stack)={0.0000*vdd} v(xrep.xs8.stack)={0.0000*vdd}
-.nodeset v(xrep.xs9.stack)={0.0000*vdd} v(xrep.xs10.stack)={0.0000*vdd} v(xrep.xs11.stack)={0.0000*vdd} v(xrep.xs12.stack)={0.0000*vdd} v(xrep.xs13.stack)={0.0000*vdd} v(xrep.xs14.stack)={0.0000*vdd}
-.nodeset v(xrep.xs15.stack)={0.0000*vdd} v(xs.xcol_xc0_qb)={1.0000*vdd} v(xs.xcol_xc0_stack)={0.0000*vdd} v(xs.xcol_xc1_qb)={0.0000*vdd} v(xs.xcol_xc1_stack)={0.0010*vdd} v(xs.xcol_xc2_qb)={1.0000*vdd}
-.nodeset v(xs.xcol_xc2_stack)={0.0000*vdd} v(xs.xcol_xc3_qb)={1.0000*vdd} v(xs.xcol_xc3_stack)={0.0000*vdd} v(xs.xcol_xc4_qb)={1.0000*vdd} v(xs.xcol_xc4_stack)={0.0000*vdd} v(xs.xcol_xc5_qb)={1.0000*vdd}
-.nodeset v(xs.xcol_xc5_stack)={0.0000*vdd} v(xs.xcol_xc6_qb)={1.0000*vdd} v(xs.xcol_xc6_stack)={0.0000*vdd} v(xs.xcol_xc7_qb)={1.0000*vdd} v(xs.xcol_xc7_stack)={0.0000*vdd} v(xs.xcol_xc8_qb)={1.0000*vdd}
-.nodeset v(xs.xcol_xc8_stack)={0.0000*vdd} v(xs.xcol_xc9_qb)={1.0000*vdd} v(xs.xcol_xc9_stack)={0.0000*vdd} v(xs.xcol_xc10_qb)={1.0000*vdd} v(xs.xcol_xc10_stack)={0.0000*vdd} v(xs.xcol_xc11_qb)={1.0000*vdd}
-.nodeset v(xs.xcol_xc11_stack)={0.0000*vdd} v(xs.xcol_xc12_qb)={1.0000*vdd} v(xs.xcol_xc12_stack)={0.0000*vdd} v(xs.xcol_xc13_qb)={1.0000*vdd} v(xs.xcol_xc13_stack)={0.0000*vdd} v(xs.xcol_xc14_qb)={1.0000*vdd}
-.nodeset v(xs.xcol_xc14_stack)={0.0000*vdd} v(xs.xcol_xc15_qb)={1.0000*vdd} v(xs.xcol_xc15_stack)={0.0000*vdd} v(xs.xcol_xsa_in_bl)={1.0000*vdd} v(xs.xcol_xsa_in_ref)={1.0000*vdd} v(xs.xcol_xsa_mid_bl)={1.0000*vdd}
-.nodeset v(xs.xcol_xsa_mid_ref)={1.0000*vdd} v(xs.xcol_xsa_reset_b)={1.0000*vdd} v(xs.xcol_xsa_set_b)={1.0000*vdd} v(xs.xcol_xsa_srq_stack)={0.0000*vdd} v(xs.xcol_xsa_srqb_stack)={0.0000*vdd} v(xs.xcol_xsa_tail)={0.9191*vdd}
-.nodeset v(xs.xref_xr0_stack)={0.0000*vdd} v(xs.xref_xr1_stack)={0.0000*vdd} v(xs.xref_xr2_stack)={0.0000*vdd} v(xs.xref_xr3_stack)={0.0000*vdd} v(xs.xref_xr4_stack)={0.0000*vdd} v(xs.xref_xr5_stack)={0.0000*vdd}
-.nodeset v(xs.xref_xr6_stack)={0.0000*vdd} v(xs.xref_xr7_stack)={0.0000*vdd} v(xs.xref_xr8_stack)={0.0000*vdd} v(xs.xref_xr9_stack)={0.0000*vdd} v(xs.xref_xr10_stack)={0.0000*vdd} v(xs.xref_xr11_stack)={0.0000*vdd}
-.nodeset v(xs.xref_xr12_stack)={0.0000*vdd} v(xs.xref_xr13_stack)={0.0000*vdd} v(xs.xref_xr14_stack)={0.0000*vdd} v(xs.xref_xr15_stack)={0.0000*vdd} v(xsd1.in_bl)={1.0000*vdd} v(xsd1.in_ref)={1.0000*vdd}
-.nodeset v(xsd1.mid_bl)={1.0000*vdd} v(xsd1.mid_ref)={1.0000*vdd} v(xsd1.reset_b)={1.0000*vdd} v(xsd1.set_b)={1.0000*vdd} v(xsd1.srq_stack)={0.0000*vdd} v(xsd1.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd1.tail)={0.9233*vdd} v(xsd2.in_bl)={1.0000*vdd} v(xsd2.in_ref)={1.0000*vdd} v(xsd2.mid_bl)={1.0000*vdd} v(xsd2.mid_ref)={1.0000*vdd} v(xsd2.reset_b)={1.0000*vdd}
-.nodeset v(xsd2.set_b)={1.0000*vdd} v(xsd2.srq_stack)={0.0000*vdd} v(xsd2.srqb_stack)={0.0000*vdd} v(xsd2.tail)={0.9158*vdd} v(xsd3.in_bl)={1.0000*vdd} v(xsd3.in_ref)={1.0000*vdd}
-.nodeset v(xsd3.mid_bl)={1.0000*vdd} v(xsd3.mid_ref)={1.0000*vdd} v(xsd3.reset_b)={1.0000*vdd} v(xsd3.set_b)={1.0000*vdd} v(xsd3.srq_stack)={0.0000*vdd} v(xsd3.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd3.tail)={0.9173*vdd} v(xsd4.in_bl)={1.0000*vdd} v(xsd4.in_ref)={1.0000*vdd} v(xsd4.mid_bl)={1.0000*vdd} v(xsd4.mid_ref)={1.0000*vdd} v(xsd4.reset_b)={1.0000*vdd}
-.nodeset v(xsd4.set_b)={1.0000*vdd} v(xsd4.srq_stack)={0.0000*vdd} v(xsd4.srqb_stack)={0.0000*vdd} v(xsd4.tail)={0.9186*vdd} v(xsd5.in_bl)={1.0000*vdd} v(xsd5.in_ref)={1.0000*vdd}
-.nodeset v(xsd5.mid_bl)={1.0000*vdd} v(xsd5.mid_ref)={1.0000*vdd} v(xsd5.reset_b)={1.0000*vdd} v(xsd5.set_b)={1.0000*vdd} v(xsd5.srq_stack)={0.0000*vdd} v(xsd5.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd5.tail)={0.9199*vdd} v(xsd6.in_bl)={1.0000*vdd} v(xsd6.in_ref)={1.0000*vdd} v(xsd6.mid_bl)={1.0000*vdd} v(xsd6.mid_ref)={1.0000*vdd} v(xsd6.reset_b)={1.0000*vdd}
-.nodeset v(xsd6.set_b)={1.0000*vdd} v(xsd6.srq_stack)={0.0000*vdd} v(xsd6.srqb_stack)={0.0000*vdd} v(xsd6.tail)={0.9148*vdd} v(xsd7.in_bl)={1.0000*vdd} v(xsd7.in_ref)={1.0000*vdd}
-.nodeset v(xsd7.mid_bl)={1.0000*vdd} v(xsd7.mid_ref)={1.0000*vdd} v(xsd7.reset_b)={1.0000*vdd} v(xsd7.set_b)={1.0000*vdd} v(xsd7.srq_stack)={0.0000*vdd} v(xsd7.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd7.tail)={0.9138*vdd} v(xsd8.in_bl)={1.0000*vdd} v(xsd8.in_ref)={1.0000*vdd} v(xsd8.mid_bl)={1.0000*vdd} v(xsd8.mid_ref)={1.0000*vdd} v(xsd8.reset_b)={1.0000*vdd}
-.nodeset v(xsd8.set_b)={1.0000*vdd} v(xsd8.srq_stack)={0.0000*vdd} v(xsd8.srqb_stack)={0.0000*vdd} v(xsd8.tail)={0.9136*vdd} v(xsd9.in_bl)={1.0000*vdd} v(xsd9.in_ref)={1.0000*vdd}
-.nodeset v(xsd9.mid_bl)={1.0000*vdd} v(xsd9.mid_ref)={1.0000*vdd} v(xsd9.reset_b)={1.0000*vdd} v(xsd9.set_b)={1.0000*vdd} v(xsd9.srq_stack)={0.0000*vdd} v(xsd9.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd9.tail)={0.9153*vdd} v(xsd10.in_bl)={1.0000*vdd} v(xsd10.in_ref)={1.0000*vdd} v(xsd10.mid_bl)={1.0000*vdd} v(xsd10.mid_ref)={1.0000*vdd} v(xsd10.reset_b)={1.0000*vdd}
-.nodeset v(xsd10.set_b)={1.0000*vdd} v(xsd10.srq_stack)={0.0000*vdd} v(xsd10.srqb_stack)={0.0000*vdd} v(xsd10.tail)={0.9172*vdd} v(xsd11.in_bl)={1.0000*vdd} v(xsd11.in_ref)={1.0000*vdd}
-.nodeset v(xsd11.mid_bl)={1.0000*vdd} v(xsd11.mid_ref)={1.0000*vdd} v(xsd11.reset_b)={1.0000*vdd} v(xsd11.set_b)={1.0000*vdd} v(xsd11.srq_stack)={0.0000*vdd} v(xsd11.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd11.tail)={0.9195*vdd} v(xsd12.in_bl)={1.0000*vdd} v(xsd12.in_ref)={1.0000*vdd} v(xsd12.mid_bl)={1.0000*vdd} v(xsd12.mid_ref)={1.0000*vdd} v(xsd12.reset_b)={1.0000*vdd}
-.nodeset v(xsd12.set_b)={1.0000*vdd} v(xsd12.srq_stack)={0.0000*vdd} v(xsd12.srqb_stack)={0.0000*vdd} v(xsd12.tail)={0.9087*vdd} v(xsd13.in_bl)={1.0000*vdd} v(xsd13.in_ref)={1.0000*vdd}
-.nodeset v(xsd13.mid_bl)={1.0000*vdd} v(xsd13.mid_ref)={1.0000*vdd} v(xsd13.reset_b)={1.0000*vdd} v(xsd13.set_b)={1.0000*vdd} v(xsd13.srq_stack)={0.0000*vdd} v(xsd13.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd13.tail)={0.9165*vdd} v(xsd14.in_bl)={1.0000*vdd} v(xsd14.in_ref)={1.0000*vdd} v(xsd14.mid_bl)={1.0000*vdd} v(xsd14.mid_ref)={1.0000*vdd} v(xsd14.reset_b)={1.0000*vdd}
-.nodeset v(xsd14.set_b)={1.0000*vdd} v(xsd14.srq_stack)={0.0000*vdd} v(xsd14.srqb_stack)={0.0000*vdd} v(xsd14.tail)={0.9222*vdd} v(xsd15.in_bl)={1.0000*vdd} v(xsd15.in_ref)={1.0000*vdd}
-.nodeset v(xsd15.mid_bl)={1.0000*vdd} v(xsd15.mid_ref)={1.0000*vdd} v(xsd15.reset_b)={1.0000*vdd} v(xsd15.set_b)={1.0000*vdd} v(xsd15.srq_stack)={0.0000*vdd} v(xsd15.srqb_stack)={0.0000*vdd}
-.nodeset v(xsd15.tail)={0.9197*vdd} v(xtim.act)={0.0000*vdd} v(xtim.clkb)={1.0000*vdd} v(xtim.gob)={1.0000*vdd} v(xtim.gop)={0.0000*vdd} v(xtim.gopb)={1.0000*vdd}
-.nodeset v(xtim.pchbb)={1.0000*vdd} v(xtim.ps1)={0.0000*vdd} v(xtim.ps2)={1.0000*vdd} v(xtim.ps3)={0.0000*vdd} v(xtim.ps4)={1.0000*vdd} v(xtim.rwleb)={1.0000*vdd}
-.nodeset v(xtim.rwlrb)={1.0000*vdd} v(xtim.sae1)={0.0000*vdd} v(xtim.saeb)={1.0000*vdd} v(xtim.saeb2)={1.0000*vdd} v(xtim.same)={1.0000*vdd} v(xtim.trip)={0.0000*vdd}
-.nodeset v(xtim.tripb)={1.0000*vdd} v(xtim.wwleb)={1.0000*vdd} v(xtim.xac.pm)={0.9676*vdd} v(xtim.xgk.nm)={0.0430*vdd} v(xtim.xgk.pm)={1.0000*vdd} v(xtim.xgl.nm)={0.8005*vdd}
-.nodeset v(xtim.xgl.pm)={1.0000*vdd} v(xtim.xpd.mid)={0.0000*vdd} v(xtim.xpn.mid1)={0.3914*vdd} v(xtim.xpn.mid2)={0.3914*vdd} v(xtim.xpx.na)={0.0000*vdd} v(xtim.xpx.nb)={0.8428*vdd}
-.nodeset v(xtim.xpx.pm)={1.0000*vdd} v(xtim.xrn.mid1)={0.0000*vdd} v(xtim.xrn.mid2)={0.0000*vdd} v(xtim.xrr.mid1)={0.0000*vdd} v(xtim.xrr.mid2)={0.0000*vdd} v(xtim.xsn.mid)={0.0383*vdd}
-.nodeset v(xtim.xwn.mid1)={0.0541*vdd} v(xtim.xwn.mid2)={0.0160*vdd}
+.nodeset v(xdec.h3)={0.0000*vdd} v(xdec.l0)={1.0000*vdd} v(xdec.l1)={0.0000*vdd} v(xdec.l2)={0.0000*vdd} v(xdec.l3)={0.0000*vdd} v(xdec.net_0_0_49_m1)={0.0000*vdd}
+.nodeset v(xdec.net_0_3_79_m1)={0.0000*vdd} v(xdec.net_0_7_09_m1)={0.0000*vdd} v(xdec.net_0_10_39_m1)={0.0000*vdd} v(xdec.net_0_13_69_m1)={0.0000*vdd} v(xdec.net_0_16_99_m1)={0.0000*vdd} v(xdec.net_0_20_29_m1)={0.0000*vdd}
+.nodeset v(xdec.net_0_23_59_m1)={0.0000*vdd} v(xdec.net_0_26_89_m1)={0.0000*vdd} v(xdec.net_0_30_19_m1)={0.0000*vdd} v(xdec.net_0_33_49_m1)={0.0000*vdd} v(xdec.net_0_36_79_m1)={0.0000*vdd} v(xdec.net_0_40_09_m1)={0.0000*vdd}
+.nodeset v(xdec.net_0_43_39_m1)={0.0000*vdd} v(xdec.net_0_46_69_m1)={0.0000*vdd} v(xdec.net_0_49_99_m1)={0.0000*vdd} v(xdec.xh0_mid)={0.0000*vdd} v(xdec.xh0_yb)={0.0000*vdd} v(xdec.xh1_mid)={0.8343*vdd}
+.nodeset v(xdec.xh1_yb)={1.0000*vdd} v(xdec.xh2_mid)={0.0000*vdd} v(xdec.xh2_yb)={1.0000*vdd} v(xdec.xh3_mid)={0.0552*vdd} v(xdec.xh3_yb)={1.0000*vdd} v(xdec.xl0_mid)={0.0000*vdd}
+.nodeset v(xdec.xl0_yb)={0.0000*vdd} v(xdec.xl1_mid)={0.8891*vdd} v(xdec.xl1_yb)={1.0000*vdd} v(xdec.xl2_mid)={0.0000*vdd} v(xdec.xl2_yb)={1.0000*vdd} v(xdec.xl3_mid)={0.0531*vdd}
+.nodeset v(xdec.xl3_yb)={1.0000*vdd} v(xdec.xw0_mid1)={0.0000*vdd} v(xdec.xw0_mid2)={0.0000*vdd} v(xdec.xw0_wlb)={1.0000*vdd} v(xdec.xw1_mid1)={0.0537*vdd} v(xdec.xw1_mid2)={0.0000*vdd}
+.nodeset v(xdec.xw1_wlb)={1.0000*vdd} v(xdec.xw2_mid1)={0.0551*vdd} v(xdec.xw2_mid2)={0.0000*vdd} v(xdec.xw2_wlb)={1.0000*vdd} v(xdec.xw3_mid1)={0.0474*vdd} v(xdec.xw3_mid2)={0.0000*vdd}
+.nodeset v(xdec.xw3_wlb)={1.0000*vdd} v(xdec.xw4_mid1)={0.0643*vdd} v(xdec.xw4_mid2)={0.0643*vdd} v(xdec.xw4_wlb)={1.0000*vdd} v(xdec.xw5_mid1)={0.0830*vdd} v(xdec.xw5_mid2)={0.0213*vdd}
+.nodeset v(xdec.xw5_wlb)={1.0000*vdd} v(xdec.xw6_mid1)={0.0807*vdd} v(xdec.xw6_mid2)={0.0281*vdd} v(xdec.xw6_wlb)={1.0000*vdd} v(xdec.xw7_mid1)={0.0867*vdd} v(xdec.xw7_mid2)={0.0288*vdd}
+.nodeset v(xdec.xw7_wlb)={1.0000*vdd} v(xdec.xw8_mid1)={0.0469*vdd} v(xdec.xw8_mid2)={0.0469*vdd} v(xdec.xw8_wlb)={1.0000*vdd} v(xdec.xw9_mid1)={0.0723*vdd} v(xdec.xw9_mid2)={0.0181*vdd}
+.nodeset v(xdec.xw9_wlb)={1.0000*vdd} v(xdec.xw10_mid1)={0.0876*vdd} v(xdec.xw10_mid2)={0.0282*vdd} v(xdec.xw10_wlb)={1.0000*vdd} v(xdec.xw11_mid1)={0.0949*vdd} v(xdec.xw11_mid2)={0.0305*vdd}
+.nodeset v(xdec.xw11_wlb)={1.0000*vdd} v(xdec.xw12_mid1)={0.0647*vdd} v(xdec.xw12_mid2)={0.0647*vdd} v(xdec.xw12_wlb)={1.0000*vdd} v(xdec.xw13_mid1)={0.0756*vdd} v(xdec.xw13_mid2)={0.0352*vdd}
+.nodeset v(xdec.xw13_wlb)={1.0000*vdd} v(xdec.xw14_mid1)={0.0878*vdd} v(xdec.xw14_mid2)={0.0311*vdd} v(xdec.xw14_wlb)={1.0000*vdd} v(xdec.xw15_mid1)={0.0788*vdd} v(xdec.xw15_mid2)={0.0184*vdd}
+.nodeset v(xdec.xw15_wlb)={1.0000*vdd} v(xrep.net_0_87_0_85)={0.0000*vdd} v(xrep.net_0_87_4_15)={0.0000*vdd} v(xrep.net_0_87_7_45)={0.0000*vdd} v(xrep.net_0_87_10_75)={0.0000*vdd} v(xrep.net_0_87_14_05)={0.0000*vdd}
+.nodeset v(xrep.net_0_87_17_35)={0.0000*vdd} v(xrep.net_0_87_20_65)={0.0000*vdd} v(xrep.net_0_87_23_95)={0.0000*vdd} v(xrep.net_0_87_27_25)={0.0000*vdd} v(xrep.net_0_87_30_55)={0.0000*vdd} v(xrep.net_0_87_33_85)={0.0000*vdd}
+.nodeset v(xrep.net_0_87_37_15)={0.0000*vdd} v(xrep.net_0_87_40_45)={0.0000*vdd} v(xrep.net_0_87_43_75)={0.0000*vdd} v(xrep.net_0_87_47_05)={0.0000*vdd} v(xrep.net_0_87_50_35)={0.0000*vdd} v(xs.xcol_xc0_qb)={0.9999*vdd}
+.nodeset v(xs.xcol_xc0_stack)={0.0000*vdd} v(xs.xcol_xc1_qb)={0.0000*vdd} v(xs.xcol_xc1_stack)={0.0078*vdd} v(xs.xcol_xc2_qb)={0.9999*vdd} v(xs.xcol_xc2_stack)={0.0000*vdd} v(xs.xcol_xc3_qb)={0.9998*vdd}
+.nodeset v(xs.xcol_xc3_stack)={0.0000*vdd} v(xs.xcol_xc4_qb)={0.9999*vdd} v(xs.xcol_xc4_stack)={0.0000*vdd} v(xs.xcol_xc5_qb)={0.9999*vdd} v(xs.xcol_xc5_stack)={0.0000*vdd} v(xs.xcol_xc6_qb)={0.9999*vdd}
+.nodeset v(xs.xcol_xc6_stack)={0.0000*vdd} v(xs.xcol_xc7_qb)={0.9999*vdd} v(xs.xcol_xc7_stack)={0.0000*vdd} v(xs.xcol_xc8_qb)={0.9999*vdd} v(xs.xcol_xc8_stack)={0.0000*vdd} v(xs.xcol_xc9_qb)={0.9999*vdd}
+.nodeset v(xs.xcol_xc9_stack)={0.0000*vdd} v(xs.xcol_xc10_qb)={0.9999*vdd} v(xs.xcol_xc10_stack)={0.0000*vdd} v(xs.xcol_xc11_qb)={0.9999*vdd} v(xs.xcol_xc11_stack)={0.0000*vdd} v(xs.xcol_xc12_qb)={0.9999*vdd}
+.nodeset v(xs.xcol_xc12_stack)={0.0000*vdd} v(xs.xcol_xc13_qb)={0.9999*vdd} v(xs.xcol_xc13_stack)={0.0000*vdd} v(xs.xcol_xc14_qb)={0.9999*vdd} v(xs.xcol_xc14_stack)={0.0000*vdd} v(xs.xcol_xc15_qb)={0.9999*vdd}
+.nodeset v(xs.xcol_xc15_stack)={0.0000*vdd} v(xs.xcol_xsa_in_bl)={0.9999*vdd} v(xs.xcol_xsa_in_ref)={1.0000*vdd} v(xs.xcol_xsa_mid_bl)={0.9999*vdd} v(xs.xcol_xsa_mid_ref)={0.9999*vdd} v(xs.xcol_xsa_reset_b)={1.0000*vdd}
+.nodeset v(xs.xcol_xsa_set_b)={1.0000*vdd} v(xs.xcol_xsa_srq_stack)={0.0000*vdd} v(xs.xcol_xsa_srqb_stack)={0.0000*vdd} v(xs.xcol_xsa_tail)={0.9032*vdd} v(xs.xref_xr0_stack)={0.0000*vdd} v(xs.xref_xr1_stack)={0.0000*vdd}
+.nodeset v(xs.xref_xr2_stack)={0.0000*vdd} v(xs.xref_xr3_stack)={0.0000*vdd} v(xs.xref_xr4_stack)={0.0000*vdd} v(xs.xref_xr5_stack)={0.0000*vdd} v(xs.xref_xr6_stack)={0.0000*vdd} v(xs.xref_xr7_stack)={0.0000*vdd}
+.nodeset v(xs.xref_xr8_stack)={0.0000*vdd} v(xs.xref_xr9_stack)={0.0000*vdd} v(xs.xref_xr10_stack)={0.0000*vdd} v(xs.xref_xr11_stack)={0.0000*vdd} v(xs.xref_xr12_stack)={0.0000*vdd} v(xs.xref_xr13_stack)={0.0000*vdd}
+.nodeset v(xs.xref_xr14_stack)={0.0000*vdd} v(xs.xref_xr15_stack)={0.0000*vdd} v(xsd1.in_bl)={1.0000*vdd} v(xsd1.in_ref)={1.0000*vdd} v(xsd1.mid_bl)={0.9998*vdd} v(xsd1.mid_ref)={0.9998*vdd}
+.nodeset v(xsd1.reset_b)={1.0000*vdd} v(xsd1.set_b)={1.0000*vdd} v(xsd1.srq_stack)={0.0000*vdd} v(xsd1.srqb_stack)={0.0000*vdd} v(xsd1.tail)={0.8964*vdd} v(xsd2.in_bl)={1.0000*vdd}
+.nodeset v(xsd2.in_ref)={1.0000*vdd} v(xsd2.mid_bl)={0.9998*vdd} v(xsd2.mid_ref)={0.9998*vdd} v(xsd2.reset_b)={1.0000*vdd} v(xsd2.set_b)={1.0000*vdd} v(xsd2.srq_stack)={0.0000*vdd}
+.nodeset v(xsd2.srqb_stack)={0.0000*vdd} v(xsd2.tail)={0.8942*vdd} v(xsd3.in_bl)={1.0000*vdd} v(xsd3.in_ref)={1.0000*vdd} v(xsd3.mid_bl)={0.9998*vdd} v(xsd3.mid_ref)={0.9998*vdd}
+.nodeset v(xsd3.reset_b)={1.0000*vdd} v(xsd3.set_b)={1.0000*vdd} v(xsd3.srq_stack)={0.0000*vdd} v(xsd3.srqb_stack)={0.0000*vdd} v(xsd3.tail)={0.8973*vdd} v(xsd4.in_bl)={1.0000*vdd}
+.nodeset v(xsd4.in_ref)={1.0000*vdd} v(xsd4.mid_bl)={0.9999*vdd} v(xsd4.mid_ref)={0.9998*vdd} v(xsd4.reset_b)={1.0000*vdd} v(xsd4.set_b)={1.0000*vdd} v(xsd4.srq_stack)={0.0000*vdd}
+.nodeset v(xsd4.srqb_stack)={0.0000*vdd} v(xsd4.tail)={0.8968*vdd} v(xsd5.in_bl)={1.0000*vdd} v(xsd5.in_ref)={1.0000*vdd} v(xsd5.mid_bl)={0.9999*vdd} v(xsd5.mid_ref)={0.9999*vdd}
+.nodeset v(xsd5.reset_b)={1.0000*vdd} v(xsd5.set_b)={1.0000*vdd} v(xsd5.srq_stack)={0.0000*vdd} v(xsd5.srqb_stack)={0.0000*vdd} v(xsd5.tail)={0.8981*vdd} v(xsd6.in_bl)={1.0000*vdd}
+.nodeset v(xsd6.in_ref)={1.0000*vdd} v(xsd6.mid_bl)={0.9998*vdd} v(xsd6.mid_ref)={0.9998*vdd} v(xsd6.reset_b)={1.0000*vdd} v(xsd6.set_b)={1.0000*vdd} v(xsd6.srq_stack)={0.0000*vdd}
+.nodeset v(xsd6.srqb_stack)={0.0000*vdd} v(xsd6.tail)={0.8943*vdd} v(xsd7.in_bl)={1.0000*vdd} v(xsd7.in_ref)={1.0000*vdd} v(xsd7.mid_bl)={0.9998*vdd} v(xsd7.mid_ref)={0.9999*vdd}
+.nodeset v(xsd7.reset_b)={1.0000*vdd} v(xsd7.set_b)={1.0000*vdd} v(xsd7.srq_stack)={0.0000*vdd} v(xsd7.srqb_stack)={0.0000*vdd} v(xsd7.tail)={0.8964*vdd} v(xsd8.in_bl)={1.0000*vdd}
+.nodeset v(xsd8.in_ref)={1.0000*vdd} v(xsd8.mid_bl)={0.9999*vdd} v(xsd8.mid_ref)={0.9999*vdd} v(xsd8.reset_b)={1.0000*vdd} v(xsd8.set_b)={1.0000*vdd} v(xsd8.srq_stack)={0.0000*vdd}
+.nodeset v(xsd8.srqb_stack)={0.0000*vdd} v(xsd8.tail)={0.9006*vdd} v(xsd9.in_bl)={1.0000*vdd} v(xsd9.in_ref)={1.0000*vdd} v(xsd9.mid_bl)={0.9999*vdd} v(xsd9.mid_ref)={0.9999*vdd}
+.nodeset v(xsd9.reset_b)={1.0000*vdd} v(xsd9.set_b)={1.0000*vdd} v(xsd9.srq_stack)={0.0000*vdd} v(xsd9.srqb_stack)={0.0000*vdd} v(xsd9.tail)={0.8994*vdd} v(xsd10.in_bl)={1.0000*vdd}
+.nodeset v(xsd10.in_ref)={1.0000*vdd} v(xsd10.mid_bl)={0.9999*vdd} v(xsd10.mid_ref)={0.9999*vdd} v(xsd10.reset_b)={1.0000*vdd} v(xsd10.set_b)={1.0000*vdd} v(xsd10.srq_stack)={0.0000*vdd}
+.nodeset v(xsd10.srqb_stack)={0.0000*vdd} v(xsd10.tail)={0.9033*vdd} v(xsd11.in_bl)={1.0000*vdd} v(xsd11.in_ref)={1.0000*vdd} v(xsd11.mid_bl)={0.9998*vdd} v(xsd11.mid_ref)={0.9998*vdd}
+.nodeset v(xsd11.reset_b)={1.0000*vdd} v(xsd11.set_b)={1.0000*vdd} v(xsd11.srq_stack)={0.0000*vdd} v(xsd11.srqb_stack)={0.0000*vdd} v(xsd11.tail)={0.8918*vdd} v(xsd12.in_bl)={1.0000*vdd}
+.nodeset v(xsd12.in_ref)={1.0000*vdd} v(xsd12.mid_bl)={0.9999*vdd} v(xsd12.mid_ref)={0.9999*vdd} v(xsd12.reset_b)={1.0000*vdd} v(xsd12.set_b)={1.0000*vdd} v(xsd12.srq_stack)={0.0000*vdd}
+.nodeset v(xsd12.srqb_stack)={0.0000*vdd} v(xsd12.tail)={0.9034*vdd} v(xsd13.in_bl)={1.0000*vdd} v(xsd13.in_ref)={1.0000*vdd} v(xsd13.mid_bl)={0.9999*vdd} v(xsd13.mid_ref)={0.9998*vdd}
+.nodeset v(xsd13.reset_b)={1.0000*vdd} v(xsd13.set_b)={1.0000*vdd} v(xsd13.srq_stack)={0.0000*vdd} v(xsd13.srqb_stack)={0.0000*vdd} v(xsd13.tail)={0.9025*vdd} v(xsd14.in_bl)={1.0000*vdd}
+.nodeset v(xsd14.in_ref)={1.0000*vdd} v(xsd14.mid_bl)={0.9999*vdd} v(xsd14.mid_ref)={0.9999*vdd} v(xsd14.reset_b)={1.0000*vdd} v(xsd14.set_b)={1.0000*vdd} v(xsd14.srq_stack)={0.0000*vdd}
+.nodeset v(xsd14.srqb_stack)={0.0000*vdd} v(xsd14.tail)={0.9050*vdd} v(xsd15.in_bl)={1.0000*vdd} v(xsd15.in_ref)={1.0000*vdd} v(xsd15.mid_bl)={0.9998*vdd} v(xsd15.mid_ref)={0.9999*vdd}
+.nodeset v(xsd15.reset_b)={1.0000*vdd} v(xsd15.set_b)={1.0000*vdd} v(xsd15.srq_stack)={0.0000*vdd} v(xsd15.srqb_stack)={0.0000*vdd} v(xsd15.tail)={0.9028*vdd} v(xtim.act)={0.0000*vdd}
+.nodeset v(xtim.clkb)={1.0000*vdd} v(xtim.gob)={1.0000*vdd} v(xtim.gop)={0.0000*vdd} v(xtim.gopb)={1.0000*vdd} v(xtim.pchbb)={1.0000*vdd} v(xtim.ps1)={0.0000*vdd}
+.nodeset v(xtim.ps2)={1.0000*vdd} v(xtim.ps3)={0.0000*vdd} v(xtim.ps4)={0.9999*vdd} v(xtim.rwleb)={1.0000*vdd} v(xtim.rwlrb)={1.0000*vdd} v(xtim.sae1)={0.0000*vdd}
+.nodeset v(xtim.saeb)={1.0000*vdd} v(xtim.saeb2)={1.0000*vdd} v(xtim.same)={1.0000*vdd} v(xtim.trip)={0.0000*vdd} v(xtim.tripb)={1.0000*vdd} v(xtim.wwleb)={1.0000*vdd}
+.nodeset v(xtim.xac_pm)={0.9543*vdd} v(xtim.xgk_nm)={0.0677*vdd} v(xtim.xgk_pm)={1.0000*vdd} v(xtim.xgl_nm)={0.8567*vdd} v(xtim.xgl_pm)={1.0000*vdd} v(xtim.xpd_mid)={0.0000*vdd}
+.nodeset v(xtim.xpn_mid1)={0.0662*vdd} v(xtim.xpn_mid2)={0.0662*vdd} v(xtim.xpx_na)={0.0000*vdd} v(xtim.xpx_nb)={0.8476*vdd} v(xtim.xpx_pm)={1.0000*vdd} v(xtim.xrn_mid1)={0.0000*vdd}
+.nodeset v(xtim.xrn_mid2)={0.0000*vdd} v(xtim.xrr_mid1)={0.0000*vdd} v(xtim.xrr_mid2)={0.0000*vdd} v(xtim.xsn_mid)={0.0660*vdd} v(xtim.xwn_mid1)={0.0682*vdd} v(xtim.xwn_mid2)={0.0205*vdd}
 
 .control
 set wr_singlescale

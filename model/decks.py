@@ -25,9 +25,39 @@ CHAIN = ["XIS", "XIB", "XID", "XSN", "XSD1", "XSD2", "XSD3"]
 CHAIN_PORTS = {"RBLR": "rblr", "PCHB": "pchb", "VDD": "vdd", "VSS": "0"}
 
 
+TIMING_SCHEMATIC = ROOT / "spice" / "helda_timing.sp"
+
+
+def chain_source(netlist_text):
+    """The timing block's body and the text that defines its gates.
+
+    An extracted helda_timing is flat, so its chain is taken from the schematic, whose gate
+    subcircuits the deck must then define itself.
+    """
+    body = subckt_body(netlist_text, "helda_timing")
+    if any(line.split()[:1] and line.split()[0].upper() in CHAIN for line in body):
+        return body, netlist_text
+    schematic = TIMING_SCHEMATIC.read_text()
+    return subckt_body(schematic, "helda_timing"), schematic
+
+
+def chain_cells(netlist_text):
+    """Definitions of the chain's gates, where the netlist itself lacks them."""
+    body, source = chain_source(netlist_text)
+    if source is netlist_text:
+        return []
+    lines = source.splitlines()
+    cells = []
+    for start, line in enumerate(lines):
+        if line.lower().startswith(".subckt helda_timing_"):
+            end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
+            cells += lines[start:end + 1]
+    return ["* gates of the timing block's sense chain, from its schematic", *cells, ""]
+
+
 def chain(netlist_text, suffix, iso="iso", sae="sae"):
     """Instance lines of the timing chain from RBLR to ISO and SAE, with nets renamed."""
-    body = subckt_body(netlist_text, "helda_timing")
+    body, _ = chain_source(netlist_text)
     found = {}
     for line in body:
         fields = line.split()
@@ -95,6 +125,7 @@ def stack_sweep(includes, netlist_text, supply):
         "* the timing block's sense chain with the line on RBLR, for its inverter's trip",
         f"VPCHB pchb 0 {fmt(supply)}",
         "ERB rblr 0 line 0 1",
+        *chain_cells(netlist_text),
         *chain(netlist_text, "t"), "",
         *STRAIGHT_TO_GMIN,
         ".control",
@@ -133,6 +164,7 @@ def capacitance(includes, netlist_text, supply, currents_ua, end_ns):
         "CQD dq 0 75f", "",
         "* replica line and the timing block's sense inverter on it",
         "XREP 0 pchb rblr vdd 0 helda_replica",
+        *chain_cells(netlist_text),
         *chain(netlist_text, "t", "t_iso", "t_sae"), "",
         "* known currents, on in 20 ps from 50 ps",
         "* Each current fades below 50 mV so that a line that has swung stays above ground.",
@@ -153,9 +185,27 @@ def capacitance(includes, netlist_text, supply, currents_ua, end_ns):
     return lines
 
 
+REPLICA_SCHEMATIC = ROOT / "spice" / "helda_replica.sp"
+
+
+def replica_stack_cell():
+    """The replica's read stack from its schematic, under a name of the model's own.
+
+    A drawn replica is extracted flat, so the netlist need not hold the stack as a subcircuit.
+    """
+    lines = REPLICA_SCHEMATIC.read_text().splitlines()
+    start = next((k for k, line in enumerate(lines) if line.lower().startswith(".subckt helda_replica_stack ")), None)
+    if start is None:
+        raise ModelError(f"{REPLICA_SCHEMATIC.name} holds no helda_replica_stack")
+    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
+    cell = [line.replace("helda_replica_stack", "model_replica_stack") for line in lines[start:end + 1]]
+    return ["* the replica's read stack, as its schematic holds it", *cell, ""]
+
+
 def spread_sweep(includes, supply, count, low):
     # N instances of each block, each drawing its own mismatch
     lines = common(f"HELDA model: mismatch of {count} instances of each block at {supply} V", includes, supply)
+    lines += replica_stack_cell()
     lines += ["VX x 0 0", f"EL line 0 x 0 {fmt(supply)}", ""]
     saves = []
     lines.append("* conducting cells, leaking cells, reference rows and replica pairs on the line")
@@ -164,8 +214,8 @@ def spread_sweep(includes, supply, count, low):
                   f"VMLEAK{k} line n_leak{k} 0", f"XLEAK{k} vdd 0 0 vdd n_leak{k} vdda 0 helda_cell",
                   f"VMREF{k} line n_ref{k} 0", f"XREF{k} vdd n_ref{k} vdda 0 helda_refstack",
                   f"VMPAIR{k} line n_pair{k} 0",
-                  f"XPA{k} vdd n_pair{k} vdd 0 helda_replica_stack",
-                  f"XPB{k} vdd n_pair{k} vdd 0 helda_replica_stack"]
+                  f"XPA{k} vdd n_pair{k} vdd 0 model_replica_stack",
+                  f"XPB{k} vdd n_pair{k} vdd 0 model_replica_stack"]
         saves += [f"i(vmon{k})", f"i(vmleak{k})", f"i(vmref{k})", f"i(vmpair{k})"]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
               f"dc vx {fmt(low)} 1 0.05",
@@ -352,6 +402,7 @@ def chains(includes, netlist_text, supply, count, rblr_times_ns, rblr_volts, v_c
                    includes, supply)
     lines += [f"VPCHB pchb 0 {v}", *rblr_source(supply, rblr_times_ns, rblr_volts, 0.1),
               f"VCM cm_src 0 {fmt(v_cm)}", ""]
+    lines += chain_cells(netlist_text)
     saves = []
     ics = []
     for k in range(count):

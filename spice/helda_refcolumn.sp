@@ -1,5 +1,7 @@
 * helda_refcolumn
-.subckt helda_refcolumn RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 PCHB REF VDDA VSS
+.subckt helda_refcolumn RWL15 RWL14 RWL13 RWL12 RWL11 RWL10 RWL9 RWL8 RWL7 RWL6 RWL5 RWL4 RWL3 RWL2 RWL1 RWL0 PCHB ISO SAE REF VDDA VDD VSS
+* ISO, SAE and VDD only pass through, on their way to the timing block
+
 * reference rows
 XR0 RWL0 REF VDDA VSS helda_refstack
 XR1 RWL1 REF VDDA VSS helda_refstack

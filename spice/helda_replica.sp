@@ -23,13 +23,9 @@ XS15 VSS RBLR VDD VSS helda_replica_stack
 * precharge as on a data bitline
 XPC RBLR PCHB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.15p as=0.15p pd=1.6u ps=1.6u
 
-* bitline load as the drawn data bitline: its extracted wiring and a sense input
-XWIRE RBLR VSS cparasitic c=17f
-XSIN RBLR VSS cparasitic c=1.5f
-
-* wordline load as a data row: its wire over the slice and fifteen columns, fourteen more
-* cell access gates and the reference row's
-XWLW RWLR VSS cparasitic c=46f
+* RBLR and RWLR are drawn as long as a data bitline and a data row, so their wire loads
+* come from extraction. The gate load of a row stays as devices: fifteen columns, fourteen
+* more access gates and the reference row's.
 XWLG VSS RWLR VSS VSS sg13_lv_nmos w=13.2u l=0.13u ng=22 ad=2.4p as=2.5p pd=24u ps=26u
 .ends helda_replica
 
