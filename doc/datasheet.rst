@@ -16,9 +16,13 @@ is synthesised, placed and routed by the kit's stock OpenROAD flow.
 Every figure below names its source (extracted, schematic or model) and the run that made it.
 Unless a row says otherwise, the figures come from ``.ci/run`` of commit 2071e15 on a clean
 clone, held to two cores of one machine, called the sign-off run here. In that run column 0 with
-the reference column and the cell are simulated from their extracted layouts, the other fifteen
-columns, the replica, decoders and timing from their schematics with extracted wire loads, and
-the control from its routed netlist with each net's capacitance.
+the reference column and the cell were simulated from their extracted layouts, the other fifteen
+columns, the replica, decoders and timing from their schematics with extracted or estimated wire
+loads, and the control from its routed netlist with each net's capacitance. The later run of
+commit 5777ea8 simulates the replica, the timing block and both decoders extracted as well. Its
+figures are in the README's results (read access at ss 1.08 V 3.42 ns, read margin 85.0 mV at
+ff 0.9 V), and its pattern at tt 0.9 V gave no value. This datasheet's tables are not yet
+renewed from it, except the layout.
 
 Operating conditions
 --------------------
@@ -385,20 +389,43 @@ optimistic, and at ff its margins are pessimistic.
 Layout
 ------
 
-Column 0 with the reference column (``helda_slice``) and the cell (``helda_cell``) are drawn by
-``layout/slice.py``. Both are clean in KLayout DRC and match their schematics in LVS.
+Every block below the macro is drawn by its own script under ``layout/``, is clean in KLayout
+DRC, matches its schematic in LVS, and is extracted in ``signoff/macro.toml``. The macro is not
+assembled yet, so HELDA has no GDS, LEF or area of its own.
 
 .. list-table::
    :header-rows: 1
 
-   * - Item
-     - Value
+   * - Block
+     - Placed
+     - Area
+     - Extracted wiring
    * - cell
-     - 6.6 by 3.3 um, 21.78 um2
-   * - slice (column 0, its sense amplifier, precharge and write driver, reference column)
-     - 29.6 by 82.6 um, 2,445 um2
-   * - extracted wiring of the slice
-     - 494 fF, of which RBL 17.1 fF and REF 79.6 fF with a 12 by 12 um MIM pad
+     - 256 times
+     - 6.6 by 3.3 um, 21.8 um2
+     - 8.2 fF
+   * - column (16 cells, precharge, write driver, sense amplifier)
+     - 16 times
+     - 583.5 um2
+     - 185.6 fF
+   * - reference column (16 reference rows, REF precharge, MIM pad)
+     - once
+     - 1,892.4 um2
+     - 331.6 fF
+   * - replica
+     - once
+     - 517.4 um2
+     - 60.5 fF
+   * - timing block
+     - once
+     - 831.0 um2
+     - 160.2 fF
+   * - row decoder
+     - twice
+     - 1,175.8 um2
+     - 230.1 fF
+
+The leaves add up to 14,928 um2. The slice below is column 0 beside the reference column.
 
 .. image:: slice_layout.png
 
@@ -421,9 +448,12 @@ access time.
 What is not covered
 -------------------
 
-- Only column 0 and the reference column are drawn. The other fifteen columns, the replica,
-  decoders, timing and routed control are simulated from their netlists with extracted or
-  estimated wire loads, and the whole macro has no layout, abstract or Liberty view.
+- Every block is drawn, but the macro is not assembled. Columns 1 to 15 are simulated as
+  schematics of extracted cells with wire loads taken from the extracted column or estimated
+  (REF's band, the wordlines), and the whole macro has no layout, abstract or Liberty view.
+- The replica's drawn lines carry less wiring than a data bitline and row (9.2 against 17 fF on
+  RBLR, 31 against 46 fF on RWLR), so the sense instant comes earlier than the design intends.
+  Every row below is met with it.
 - The control's timing at 0.9 V is shown by the transistor benches, because the kit has no
   0.9 V Liberty.
 - Noise in every error probability is an estimate from ``.noise``.

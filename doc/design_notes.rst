@@ -729,3 +729,48 @@ and drop up to 50 ps of current from the edge charge (at ff 0.9 V RBL's edge lif
 falls by 78 % of the supply before the sense instant, past the capacitance deck's 0.55 share for
 REF, which is now 0.8. A point where the latch still does not resolve prints "no read" and the
 supply walk goes on.
+
+Drawn leaves
+------------
+
+Every block below the macro now has its own gdstk script: ``layout/column.py`` (cells,
+precharge, write driver and sense amplifier from ``layout/sense.py``), ``layout/refcolumn.py``,
+``layout/replica.py``, ``layout/timing.py`` and ``layout/rowdec.py``, sharing the kit's layers,
+rules and primitives in ``layout/devices.py`` and the cell in ``layout/cell.py``. The slice is
+the column and the reference column placed side by side. Each leaf is DRC clean and matches its
+schematic in ``signoff/macro.toml``.
+
+The column carries every band line edge to edge, so sixteen columns join by abutment. REF now
+reaches each sense amplifier from a Metal3 line along the band, so its drop (0.95 um of Metal2)
+no longer equals RBL's 3.74 um Metal3 run, and the two cross once in each column. On the
+extracted slice the REF slope ratio at tt is 0.507 (``signoff sim`` of the slice bench).
+
+The first cut of the replica draws RBLR about 60 um long, as a data bitline, but with no tracks
+beside it, so it carries 9.2 fF of wiring against the data bitline's 17 fF, and RWLR 31 fF against
+the 46 fF that the schematic estimated for a data row. The sense instant therefore comes earlier
+than the schematic's replica gave. In ``signoff sim`` runs of 5777ea8's netlists before the
+sign-off run, with the replica, the timing block and both decoders extracted, the read access at
+ss 1.08 V fell from 3.77 to 3.42 ns, and the margin of a stored 1 at ff 0.9 V from a mean of 169.9
+to 143.5 mV (30 samples, sigma 7.4 mV). These runs did not separate the replica's share from the
+other leaves'. The fix is VSS shields beside RBLR, as the cell's own tracks stand beside RBL, and
+a longer fold of RWLR. It is listed in ``signoff/pending``.
+
+The model copied the timing block's sense chain (the replica inverter and the gates to ISO and
+SAE) from the netlist by instance name, and the replica pair from the replica's stack subcircuit.
+An extracted block is flat, so the model bench stopped with "helda_timing has no XIS". It now
+takes both from their schematics, under names of its own, when the netlist lacks them. The
+chain's wiring is therefore not in the model, only the extracted replica line.
+
+The row decoder is placed twice, and the read decoder's wordlines cross the write decoder on an
+unconnected Metal1 feed-through in every row. ``signoff``'s LVS of a leaf that holds only such a
+path fails with "the schematic holds no device", and a leaf with devices and one unconnected,
+unlabelled path matches, so the feed-throughs leave the decoder's LVS unchanged.
+
+The operating point guesses inside the replica, the timing block and the decoders named nets
+that extraction renames, so they were dropped, the benches were run at one corner each, and the
+guesses were written again from those runs with ``helda/nodesets.py``.
+
+The sign-off run of 5777ea8 stopped the pattern deck at tt 0.9 V at 170.5 ns with ngspice's
+"Timestep too small", trouble with node clk, after the replica, the timing block and the
+decoders were extracted. The same deck ran to its end at ss, ff, sf and fs. The cause is not
+found yet, so the row stands in ``signoff/pending`` without a value at tt.

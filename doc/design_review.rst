@@ -8,8 +8,8 @@ cut, which read every block and reran a few benches, added C1 to C7, and a revie
 model, control logic, flow and budgets added T1 to T5. The read release held past CLK fall,
 added once the routed control was in the decks, was worked through the same way and added U1
 and U2. A run at conditions that the benches did not use, inputs that change at the clock edge,
-added H1. Where the part that a fix needs is not built yet, the row says so, and the part stands
-in ``signoff/pending``.
+added H1. The review of the plan for the whole macro's layout added V1 to V4. Where the part that
+a fix needs is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 Findings
 --------
@@ -283,6 +283,53 @@ Findings
        reads of the word written the cycle before, a write-through and cycles with REN or WEN
        low, no bit error at 0.9 V at every corner; ``flow`` hold slack at both corners;
        ``make pin-timing`` for setup and hold.
+   * - V1
+     - REF runs about 105 um along the sense band, which adds 20 to 30 fF where
+       ``helda_macro.sp`` estimates 12 fF. The REF slope ratio at ss, 0.454 before the leaves
+       were drawn, tolerates about 4 fF more on REF's 470 fF, so reference_slope would fail. The
+       column's own row cannot see the band, which exists only in the assembly.
+     - serious
+     - The MIM pad is trimmed against REF as extracted from the macro, aiming the ratio at 0.5,
+       and the margin bench and the model take REF's band capacitance from the extracted layout.
+       Not built yet: the macro is not assembled, so the pad keeps its 12 by 12 um and the decks
+       keep the 12 fF estimate. The drawn column carries REF edge to edge on Metal3 at y = -5.15,
+       so the band's capacitance will come from the assembly's extraction.
+     - ``reference_slope`` in the access bench (schematic columns 1 to 15 with the estimate) and
+       in ``signoff/macro.toml`` on the extracted slice; the macro's own figure stands in
+       ``signoff/pending``
+   * - V2
+     - A configuration for the reference column alone simulates the column as a schematic with
+       no wire loads, so the REF slope ratio reads about 0.27 at ss. The column's own
+       configuration lacks REF's wiring and reads about 0.61 at ff. A row that compares the
+       replica with a data bitline takes a figure from another configuration, and each
+       configuration needs its own locked limits file.
+     - serious
+     - One configuration, ``signoff/macro.toml``, includes the locked
+       ``signoff/macro.limits.toml`` and holds every drawn leaf, each with a row that it holds
+       alone: the REF slope of the column and the reference column extracted together, windows
+       on the replica's and the timing block's own delays, and the decoder's enable to a loaded
+       wordline. ``signoff/slice.toml`` retired into it.
+     - ``signoff run signoff/macro.toml``
+   * - V3
+     - With the write address pins at the left and the write decoder at the right, WA crosses
+       about 160 um from a small flop output. At ff each femtofarad costs WA 2.6 ps and WWLE
+       0.37 ps, so the write gap falls below 150 ps once WA carries 42 fF.
+     - serious
+     - Both decoders sit left of the array, the write decoder next to it, and each decoder's
+       address pins leave its own bottom edge under its own predecoders. RWL passes through the
+       write decoder on an unconnected Metal1 feed-through in every row, and the enables come
+       from the timing block on two Metal4 tracks reserved across the band. Not assembled yet.
+     - ``tests/test_layout_rowdec.py`` (pins, feed-throughs, reserved tracks); ``address_gap`` at
+       ff with the extracted decoders; the macro's own figure stands in ``signoff/pending``
+   * - V4
+     - The extracted reference column has sixteen fingers a row, so the macro holds about 3,600
+       MOS and 6,700 capacitors, and the whole-macro decks grow by 5 to 7 % in devices besides
+       the capacitors, which could put the run near the 180 CPU-minute aim.
+     - minor
+     - The cost is measured on each step of extraction before the next is built, and the macro's
+       own row is a few cycles.
+     - README's cost table from one two-core run, with the replica, the timing block and both
+       decoders extracted; the extracted macro itself is not measured yet
 
 Repairs
 -------

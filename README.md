@@ -34,37 +34,41 @@ latch and every gate is biased from a rail, so no stability or start-up row appl
 
 ## Results
 
-Column 0 with the reference column (`helda_slice`) and the cell (`helda_cell`) are drawn by
-`layout/slice.py`. Every bench that holds them simulates their netlists as `signoff` extracts
-them (capacitance only), with the other fifteen columns, the replica, the decoders and the timing
-as schematics whose wire loads are taken from the extracted column, and the control as the
-routed netlist of the stock flow with each net's capacitance from its SPEF. The Source column
-names the netlist of the block that sets the figure. The table's figures come from one run of `.ci/run`
-on a clean clone of commit 2071e15 with an empty HOME, held to two cores of this machine
-(`taskset -c 0,1`), called the sign-off run below. It ended with exit 0 and `SIGNOFF PASS` for
-both `signoff/helda.toml` and `signoff/slice.toml`. The commits after it change only documents.
+Every block below the macro is drawn (The drawn blocks). The benches of `signoff/helda.toml`
+simulate column 0 with the reference column, the cell, the replica, the timing block and both row
+decoders as `signoff` extracts them (capacitance only), the other fifteen columns as schematics of
+extracted cells with wire loads taken from the extracted column or estimated, and the control as
+the routed netlist of the stock flow with each net's capacitance from its SPEF. The Source column
+names the netlist of the block that sets the figure. The table's figures come from one run of
+`.ci/run` on a clean clone of commit 5777ea8 with an empty HOME, held to two cores of this
+machine (`taskset -c 0,1`), called the sign-off run below. It ended with `SIGNOFF FAIL` for
+`signoff/helda.toml`: the pattern deck at tt 0.9 V stopped with ngspice's "Timestep too small"
+at 170.5 ns, so `pattern` and `address_gap_pattern` have no value at tt, and `.ci/run` exited 2
+before `signoff/macro.toml`. Every other row was met at every corner. Both rows now stand in
+`signoff/pending`, with the model's missing stretch value at ff, and no run has been made since.
+`signoff run signoff/macro.toml` in the same clone afterwards ended in `SIGNOFF PASS`.
 
 | Row | Limit | Value | Worst corner | Source |
 |---|---|---|---|---|
 | function_typical: bit errors, write and read back both values and a write-through | 0 | 0 | tt 1.2 V | extracted slice, routed control |
 | function_corners: the same at each corner's supply | 0 | 0 at all five | every corner | extracted slice, routed control |
-| read_access: clock to valid RDATA at 1.08 V | at most 4 ns | 3.77 ns (tt 2.95, sf 2.96, fs 2.97, ff 2.36 ns) | ss -20 C | extracted slice, routed control |
-| pattern: checkerboard, inverse, read-modify-write at 80 MHz, 0.9 V | 0 bits | 0 at all five | every corner | extracted slice, routed control |
-| read_margin_mv: mean less 5 sigma of the margin, 30 samples each | at least 20 mV | 109.7 mV (margin0 at ff: 179.5 mV, sigma 14.0 mV) | ff 85 C 0.9 V | extracted slice |
-| margin0 and margin1 at ss, margin1 at ff: mean (sigma), mean less 5 sigma | | 296.8 (27.3), 160.1; 238.6 (7.8), 199.4; 169.9 (6.6), 136.7 mV | | extracted slice |
+| read_access: clock to valid RDATA at 1.08 V | at most 4 ns | 3.42 ns (tt 2.70, sf 2.70, fs 2.75, ff 2.20 ns) | ss -20 C | extracted slice, replica, timing and decoders, routed control |
+| pattern: checkerboard, inverse, read-modify-write at 80 MHz, 0.9 V | 0 bits | 0 at ss, ff, sf and fs; no value at tt (simulator stopped at 170.5 ns, pending) | tt | extracted slice, replica, timing and decoders, routed control |
+| read_margin_mv: mean less 5 sigma of the margin, 30 samples each | at least 20 mV | 85.0 mV (margin0 at ff: 142.6 mV, sigma 11.5 mV) | ff 85 C 0.9 V | extracted slice, replica, timing and decoder |
+| margin0 and margin1 at ss and ff: mean (sigma) | | ss 200.9 (21.1), 179.1 (8.3); ff 142.6 (11.5), 143.5 (7.4) mV | | extracted slice, replica, timing and decoder |
 | write_trip_mv: mean less 5 sigma, each side, 30 samples | at least 100 mV | 110.6 mV on the QB side (mean 183.9, sigma 14.7 mV), 141.4 mV on the Q side | ss -20 C 0.9 V | extracted cell |
-| power: array and periphery, a read and a write each cycle at 80 MHz | at most 0.7 mW | 0.404 mW (VDDA 0.110, VDD 0.293 mW) | tt 1.2 V 27 C | extracted slice |
-| standby_leakage: VDDA, clock stopped, worse of two patterns | at most 2 uA | 1.70 uA (VDD 1.83 uA beside it) | ff 1.32 V 85 C | extracted slice |
-| model_agreement: model against the transistor read, worse stored value, 0.9 V | within 15 % | 9.46 % (tt 7.96, ss 6.95, sf 7.06, fs 8.11 %) | ff | model against extracted slice |
-| model_vmin (stretch): supply for 1e-9 per bit and a read end 6 sigma inside the high phase plus the held release | at most 0.85 V | 0.876 V at ss, missed, bound by the read end (tt 0.772, sf 0.798, fs 0.733, ff 0.650 V) | ss | model |
-| model_margin (project row): the model's margin, mean less 5 sigma, 0.9 V | at least 20 mV | 93.8 mV (tt 120.8, ss 138.8, sf 114.3, fs 121.7 mV) | ff | model |
+| power: array and periphery, a read and a write each cycle at 80 MHz | at most 0.7 mW | 0.408 mW (VDDA 0.106, VDD 0.302 mW) | tt 1.2 V 27 C | extracted slice |
+| standby_leakage: VDDA, clock stopped, worse of two patterns | at most 2 uA | 1.70 uA (VDD 2.00 uA beside it) | ff 1.32 V 85 C | extracted slice |
+| model_agreement: model against the transistor read, worse stored value, 0.9 V | within 15 % | 12.94 % (tt 11.2, ss 7.56, ff 12.48, sf 10.49 %) | fs | model against extracted slice |
+| model_vmin (stretch): supply for 1e-9 per bit and a read end 6 sigma inside the high phase plus the held release | at most 0.85 V | 0.814 V at ss, met (tt 0.714, sf 0.778 V); no value at ff and fs, where the model stopped (pending) | ss | model |
+| model_margin (project row): the model's margin, mean less 5 sigma, 0.9 V | at least 20 mV | 48.6 mV (tt 89.0, ss 91.4, sf 82.9, fs 86.7 mV) | ff | model |
 | logic_bench and logic_reset: failures and unknown outputs after reset | 0 and 0 | 0 and 0 | | RTL in Icarus |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0, at least 0 | 0, 0.036 ns, 0.023 ns (worse of setup and hold, inputs from 0 ns after the edge) | | routed control, stock flow |
-| address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 231 ps (at 0.9 V: 478 ps) | ff |
+| address_gap (project row): last address bit to RWLE or WWLE | at least 150 ps | 219 ps (at 0.9 V: 458 ps at ff, no value at tt) | ff |
 | edge_inputs (project row): bit errors with every input changing as CLK rises, 0.9 V | 0 bits | 0 at all five | every corner | extracted slice, routed control |
 | leakage_start (project row): cells of the leakage deck off their written value at its start check | 0 | 0 | ff 1.32 V 85 C | extracted slice | schematic timing and decoders, routed control |
-| reference_slope (project row): REF fall over a '0' bitline's, whole macro | 0.45 to 0.55 | 0.454 to 0.480 | ss | extracted slice |
-| reference_slope (slice row): the same on the slice alone, `benches/slice.sp` | 0.45 to 0.55 | 0.479 (ss), 0.499 (tt), 0.517 (ff) | ff | extracted slice |
+| reference_slope (project row): REF fall over a '0' bitline's, whole macro | 0.45 to 0.55 | 0.451 to 0.486 | sf | extracted slice, estimated REF band |
+| reference_slope (`signoff/macro.toml`): the same on the slice alone, `benches/slice.sp` | 0.45 to 0.55 | 0.488 (ss), 0.507 (tt), 0.526 (ff) | ff | extracted slice |
 | sense_offset_sigma (project row), 30 samples at 0.9 V | at most 6 mV | 4.81 mV (ss: 4.20 mV) | tt | schematic amplifier |
 
 The routed control's clock tree and the hold buffer on GO put RWLE about 2.25 ns after CLK at
@@ -95,15 +99,36 @@ The routed control is what ran: in the run folder of the access bench at tt of t
 `cparasitic` wire loads, and `helda_slice` as one flat
 subcircuit of 451 devices (`xtop.xmac.xs0.xcol_xc0_q` names a cell of column 0).
 
-### The drawn slice
+### The drawn blocks
 
-| Item | Value |
-|---|---|
-| cell | 6.6 by 3.3 um, 21.78 um2, DRC clean and LVS matched on its own |
-| slice | 29.6 by 82.6 um, 2,445 um2, 494 fF of extracted wiring, DRC clean and LVS matched |
-| sense amplifier, precharge and write driver | under column 0, at its 6.6 um pitch |
-| RBL | 17.1 fF of wiring, between the VDDA and VSS tracks (0.015 fF to WBL) |
-| REF | 79.6 fF of wiring in the slice, with a 12 by 12 um MIM pad |
+Every block below the macro is drawn by its own gdstk script and judged alone in
+`signoff/macro.toml`: DRC clean in the kit's KLayout deck, LVS matched to its schematic, and
+extracted (capacitance only). The macro itself is not assembled yet, so it has no area, GDS or
+LEF of its own (`signoff/pending`). The figures are from `signoff run signoff/macro.toml` in the clean clone of commit 5777ea8 after its `.ci/run` (SIGNOFF PASS).
+
+| Block | Placed | Size | Area | Extracted wiring | Budget |
+|---|---|---|---|---|---|
+| helda_cell | 256 times | 6.6 by 3.3 um | 21.8 um2 | 8.2 fF | |
+| helda_column (16 cells, precharge, write driver, sense amplifier) | 16 times | 6.6 um wide | 583.5 um2 | 185.6 fF | 8,700 um2 for sixteen, 9,336 drawn |
+| helda_refcolumn (16 reference rows, REF precharge, 12 by 12 um MIM pad) | once | 22.8 um wide | 1,892.4 um2 | 331.6 fF | 1,900 um2 |
+| helda_slice (column 0 beside the reference column, for the REF slope) | not in the macro | | 2,467.5 um2 | 517.6 fF | |
+| helda_replica (16 read stacks of the cell, two conducting) | once | 10.4 um wide | 517.4 um2 | 60.5 fF | 550 um2 |
+| helda_timing | once | 27.5 by 30 um | 831.0 um2 | 160.2 fF | 400 um2, missed |
+| helda_rowdec | twice | 14.2 um wide | 1,175.8 um2 | 230.1 fF | 2,500 um2 for two, 2,352 drawn |
+
+The leaves add up to 14,928 um2 against the 14,000 um2 aim and the 16,000 um2 limit for the macro
+without its control. The timing block is wider than the replica above it, so the macro's outline
+will hold about 900 um2 more than its leaves unless the timing block is narrowed.
+
+| Block row in `signoff/macro.toml` | Window | tt | ss | ff |
+|---|---|---|---|---|
+| reference_slope: REF slope over a '0' bitline's, slice extracted | 0.45 to 0.55 | 0.507 | 0.488 | 0.526 |
+| replica_delay: RWLR to the replica inverter's trip | 180 to 650 ps | 329 ps | 513 ps | 245 ps |
+| sense_enable_delay: trip to SAE, sixteen columns' load | 120 to 450 ps | 229 ps | 355 ps | 166 ps |
+| wordline_enable_delay: GO to RWLE | 110 to 420 ps | 209 ps | 327 ps | 154 ps |
+| decoder_delay: EN to a wordline loaded as a data row | 80 to 300 ps | 148 ps | 223 ps | 111 ps |
+
+The drawn slice is column 0 beside the reference column, as its picture shows.
 
 ![Slice layout](doc/slice_layout.png)
 
@@ -130,14 +155,14 @@ failure stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | takes the control through the stock flow, draws the slice, writes the bench decks and runs the whole-macro access bench at tt, reporting each of its two runs as it finishes |
-| `make check` | builds everything from source, runs pytest, then `signoff run` on every configuration in `signoff/`, 162.0 CPU-minutes and 82 minutes on two cores in the sign-off run (Simulation cost) |
+| `make` | takes the control through the stock flow, draws the leaves, writes the bench decks and runs the whole-macro access bench at tt, reporting each of its two runs as it finishes |
+| `make check` | builds everything from source, runs pytest, then `signoff run` on every configuration in `signoff/`, 162.5 CPU-minutes and 82 minutes on two cores in the sign-off run, which stopped after `signoff/helda.toml` (Simulation cost) |
 | `make ctrl` | runs the stock OpenROAD flow on `rtl/helda_ctrl.sv` into `build/flow` and writes the routed control with its wire capacitance to `build/ctrl/helda_ctrl.sp`, about 2 CPU-minutes |
 | `make model-sweeps` | runs the model at tt at -20, 27 and 85 C, each from 1.32 V down to the first supply that does not read, outside CI, and writes `doc/model_sweeps.csv` and its plot, about 12 CPU-minutes |
 | `make pin-timing` | measures setup and hold of the inputs on the routed control at tt, ss and ff, each at 0.9 V and its own supply, outside CI, and writes `doc/pin_timing.rst`, about 21 CPU-minutes |
 | `make long-high` | runs the pattern at ss -20 C 0.9 V with a 7.5 ns high phase, the longest that the pin table allows at 80 MHz, outside CI, about 20 CPU-minutes |
 | `make crossed` | runs the crossed corners outside CI and writes `doc/crossed_corners.rst`, about an hour of CPU |
-| `make layout` | draws the slice and the cell into `build/layout` |
+| `make layout` | draws every leaf (cell, column, reference column, slice, replica, timing block, row decoder) into `build/layout` |
 | `make nodesets` | solves each deck's operating point again from the last sign-off run or `signoff sim` and rewrites the decks, after a netlist change |
 | `make tables` | remakes the gm/ID, leakage, read stack and delay tables in `tables/` from ngspice sweeps |
 | `make benches` | remakes the generated decks and schedules in `benches/` |
@@ -186,8 +211,8 @@ that was being written.
 
 | Path | Content |
 |---|---|
-| `spice/` | one subcircuit a file, each size with its reason; `helda_top.sp` joins the control and the macro, and `helda_column_wires.sp` holds the wire loads of the undrawn columns |
-| `layout/` | `slice.py` (gdstk) draws `helda_slice` and `helda_cell`, `plot.py` makes `doc/slice_layout.png` |
+| `spice/` | one subcircuit a file, each size with its reason; `helda_top.sp` joins the control and the macro, and `helda_macro.sp` and `helda_column_wires.sp` hold the wire loads that stand in for the assembly until the macro is extracted |
+| `layout/` | one gdstk script a block: `column.py` (with `sense.py`), `refcolumn.py`, `replica.py`, `timing.py`, `rowdec.py`, and `slice.py`, which places a column beside the reference column; `devices.py` holds the kit's layers, rules and device primitives, `cell.py` the cell, and `plot.py` makes `doc/slice_layout.png` |
 | `rtl/` | the control `helda_ctrl.sv`, the macro's behavioural model `helda_macro_model.sv`, and `helda.sv`, the behavioural view with the pins of HELDA |
 | `flow/`, `scripts/flow_ctrl.sh` | the stock flow's `config.mk`, SDC and corner report for the control; `scripts/flow_ctrl.tcl` and `helda/ctrl_spice.py` turn the routed netlist and its SPEF into `build/ctrl/helda_ctrl.sp` |
 | `benches/` | ngspice decks, their schedules and operating point guesses, and the control's Icarus testbenches in `benches/logic/`; `helda/benchgen.py` writes the whole-macro and margin decks, `helda/nodesets.py` the `.nodeset` files, and `doc/benches.rst` describes them |
@@ -198,7 +223,7 @@ that was being written.
 | `crossed/`, `helda/crossed.py` | the crossed corners' configuration, results and page, and `long_high.toml` for `make long-high` |
 | `pins/`, `helda/pintiming.py` | the pin timing deck, its configuration and results, and the runner of `make pin-timing` |
 | `tables/` | device tables generated by `helda/tables.py` |
-| `signoff/` | `helda.toml` and `slice.toml` with their locked limits, the locked `macro.limits.toml` of the macro not yet drawn, and `pending` |
+| `signoff/` | `helda.toml` (the whole register file) and `macro.toml` (every drawn block on its own) with their locked limits, the locked `slice.limits.toml` of the retired slice configuration, and `pending` |
 | `tests/` | pytest, its cases, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review findings, design notes, benches, crossed corners, model sweeps and plots |
 
@@ -211,7 +236,7 @@ a designer could make.
 | the reference row's stacks at full strength in the netlist that the model simulates | `helda.toml` | `model_margin` |
 | the write-through flag loaded in every cycle instead of in read cycles only | `helda.toml` | `logic_bench` |
 | the leakage deck without its initial conditions and its guesses on the storage nodes | `helda.toml` | `leakage_start` |
-| the sense amplifier's tail device drawn without drain contacts | `slice.toml` | LVS |
+| the sense amplifier's tail device drawn without drain contacts | `macro.toml` | LVS of `helda_slice` and `helda_column` |
 
 In the sign-off run all four faults of `signoff/helda.toml` were caught, and the layout fault
 failed LVS. The leakage deck pauses at 0.5 ns and counts the cells that have not held their
@@ -222,33 +247,34 @@ written value, so the copy without initial conditions reads 512 such cells and f
 
 The whole macro with its routed control holds about 5,050 transistors (1,930 in the control, of
 which 348 are the 87 hold buffers on the input paths). The sign-off run, `.ci/run` of commit
-2071e15 on a clean clone with an empty HOME, held to two cores (`taskset -c 0,1`) of an
-eight-core machine, took 162.0 CPU-minutes (161.2 user and 0.9 system, from `/usr/bin/time`
-over `.ci/run`) and 81.9 minutes of wall time, both configurations included. No other simulation
-ran during it, apart from the last minutes of one model run on other cores at its start. That is
-inside the 200 CPU-minute limit and the 180 CPU-minute aim, and the model bench with its planted
-fault took 7.5 CPU-minutes against its 10. The table is written by `python3 -m helda.cost
-build/signoff` from that run's logs: each row sums the last "Total elapsed time" that ngspice
-printed in each log of the bench.
+5777ea8 on a clean clone with an empty HOME, held to two cores (`taskset -c 0,1`) of an
+eight-core machine, took 162.5 CPU-minutes (161.5 user and 1.0 system, from `/usr/bin/time`
+over `.ci/run`) and 82.1 minutes of wall time. It stopped after `signoff/helda.toml`, so
+`signoff/macro.toml` (about 1 CPU-minute afterwards) is not in that total, and its pattern run
+at tt stopped at 170.5 of 455 ns, so a whole run would take about 10 CPU-minutes more, near 174.
+Other work ran on the machine's other cores during it. The table is written by `python3 -m
+helda.cost build/signoff` from that run's logs and the later run of `signoff/macro.toml`: each
+row sums the last "Total elapsed time" that ngspice printed in each log of the bench.
 
 | Configuration | Bench | Runs | CPU-minutes | CPU-seconds a run |
 |---|---|---|---|---|
-| helda | pattern | 5 | 74.2 | 890.9 |
-| helda | access | 10 | 37.8 | 226.8 |
-| helda | margin | 60 | 19.8 | 19.8 |
-| helda | edge | 5 | 11.6 | 138.8 |
-| helda | model | 10 | 5.7 | 33.9 |
-| helda | power | 1 | 4.2 | 252.9 |
-| helda | faults/model_reference_strength/run/model | 5 | 1.8 | 21.2 |
-| helda | leakage | 1 | 1.2 | 72.3 |
-| helda | sense | 60 | 1.2 | 1.2 |
-| helda | faults/sense_input_pair/run/sense | 60 | 1.1 | 1.1 |
-| helda | faults/leakage_no_initial_conditions/run/leakage | 1 | 0.6 | 34.9 |
-| slice | slice | 3 | 0.2 | 3.8 |
-| helda | wtrip | 30 | 0.1 | 0.3 |
-| all | | 251 | 159.4 | |
+| helda | pattern (tt stopped at 170.5 ns) | 5 | 66.2 | 794.6 |
+| helda | access | 10 | 37.4 | 224.5 |
+| helda | margin | 60 | 25.3 | 25.3 |
+| helda | edge | 5 | 12.1 | 144.7 |
+| helda | model | 10 | 7.4 | 44.1 |
+| helda | power | 1 | 4.4 | 261.5 |
+| helda | faults/model_reference_strength/run/model | 5 | 2.2 | 26.0 |
+| helda | sense | 60 | 1.3 | 1.3 |
+| helda | leakage | 1 | 1.3 | 77.1 |
+| helda | faults/sense_input_pair/run/sense | 60 | 1.2 | 1.2 |
+| helda | faults/leakage_no_initial_conditions/run/leakage | 1 | 0.6 | 38.5 |
+| macro | slice | 3 | 0.2 | 4.0 |
+| macro | timer | 2 | 0.2 | 5.4 |
+| helda | wtrip | 30 | 0.2 | 0.3 |
+| all | | 253 | 159.8 | |
 
-The other 2.6 CPU-minutes are the flow, synthesis, the layout, pytest, Icarus, the measurements
+The rest of the 162.5 CPU-minutes is the flow, synthesis, the layout, pytest, Icarus, the measurements
 and `signoff` itself. The access bench runs its deck twice at ss and sf, once at the corner's
 own supply and once for the 1.08 V rows, and the two runs are the same deck (about 7
 CPU-minutes). The same machine is not equally fast on every day: the run of commit dd83065 took
@@ -258,13 +284,15 @@ minutes.
 ## Status
 
 Every block is in transistors, the control is placed and routed by the stock flow and simulated
-as its routed netlist, and column 0 with the reference column and the cell are drawn, DRC clean,
-LVS matched and simulated after extraction. Every binding row of the specification is met at
-every corner, the pattern at 0.9 V included, and every input may change at the rising edge of
-CLK, with its hold time at the pins below zero at every corner and at 0.9 V. The model reads its
-window from the timing block's own transient and agrees with the transistors within 9.5 % at
-every corner. Both configurations end in `SIGNOFF PASS`, and every planted fault is caught by a
-figure. `signoff/pending` lists only the blocks that are not drawn yet.
+as its routed netlist, and every block below the macro is drawn, DRC clean, LVS matched and
+extracted, each with its own row in `signoff/macro.toml`, which ends in `SIGNOFF PASS`. The
+whole-register-file benches simulate the slice, the replica, the timing block and both decoders
+extracted. In the sign-off run of 5777ea8 every binding row was met at every corner but the
+pattern at tt 0.9 V, whose simulation stopped with a timestep error and gave no value, so
+`signoff/helda.toml` ended in `SIGNOFF FAIL` and `.ci/run` exited 2. That row, its address gap,
+the model's missing vmin at ff and fs, the unassembled macro with its LEF and the misses of the
+drawn leaves stand in `signoff/pending`. With those rows listed the configuration should end in
+`SIGNOFF OPEN`, but no run has confirmed it.
 
-The stretch row `model_vmin` reads 0.876 V at ss, above its 0.85 V, bound by the read end. The
-datasheet is `doc/datasheet.rst`.
+The stretch row `model_vmin` reads 0.814 V at ss, below its 0.85 V. The datasheet is
+`doc/datasheet.rst`.
