@@ -17,8 +17,8 @@ $(LAYOUT_BUILD)/helda_%.gds: layout/%.py layout/cell.py layout/devices.py
 
 $(LAYOUT_BUILD)/helda_column.gds: layout/sense.py
 $(LAYOUT_BUILD)/helda_refcolumn.gds: layout/column.py
+$(LAYOUT_BUILD)/helda_timing.gds: layout/replica.py
 
 # the picture needs KLayout's Python module, which $(PYTHON_EXE) has on these machines
 layout-plot: $(LAYOUT_BUILD)/helda_slice.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/slice_layout.png
-$(LAYOUT_BUILD)/helda_timing.gds: layout/replica.py

@@ -1,6 +1,8 @@
 # Block decks of the model
 
+import functools
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +30,12 @@ CHAIN_PORTS = {"RBLR": "rblr", "PCHB": "pchb", "VDD": "vdd", "VSS": "0"}
 TIMING_SCHEMATIC = ROOT / "spice" / "helda_timing.sp"
 
 
+@functools.cache
+def schematic_text(path):
+    # read once, because a chains deck copies the chain for every instance
+    return path.read_text()
+
+
 def chain_source(netlist_text):
     """The timing block's body and the text that defines its gates.
 
@@ -37,7 +45,7 @@ def chain_source(netlist_text):
     body = subckt_body(netlist_text, "helda_timing")
     if any(line.split()[:1] and line.split()[0].upper() in CHAIN for line in body):
         return body, netlist_text
-    schematic = TIMING_SCHEMATIC.read_text()
+    schematic = schematic_text(TIMING_SCHEMATIC)
     return subckt_body(schematic, "helda_timing"), schematic
 
 
@@ -46,12 +54,8 @@ def chain_cells(netlist_text):
     body, source = chain_source(netlist_text)
     if source is netlist_text:
         return []
-    lines = source.splitlines()
-    cells = []
-    for start, line in enumerate(lines):
-        if line.lower().startswith(".subckt helda_timing_"):
-            end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
-            cells += lines[start:end + 1]
+    names = re.findall(r"^\.subckt (helda_timing_\S+)", source, re.M | re.I)
+    cells = [line for name in names for line in subckt_block(source, name)]
     return ["* gates of the timing block's sense chain, from its schematic", *cells, ""]
 
 
@@ -76,13 +80,18 @@ def chain(netlist_text, suffix, iso="iso", sae="sae"):
     return lines
 
 
-def subckt_body(netlist_text, name):
+def subckt_block(netlist_text, name):
+    """The lines of one subcircuit, from its .subckt line to its .ends."""
     lines = netlist_text.splitlines()
     start = next((k for k, line in enumerate(lines) if line.lower().startswith(f".subckt {name} ")), None)
     if start is None:
         raise ModelError(f"the netlist holds no {name}")
     end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
-    return lines[start + 1:end]
+    return lines[start:end + 1]
+
+
+def subckt_body(netlist_text, name):
+    return subckt_block(netlist_text, name)[1:-1]
 
 
 def fmt(value):
@@ -193,12 +202,8 @@ def replica_stack_cell():
 
     A drawn replica is extracted flat, so the netlist need not hold the stack as a subcircuit.
     """
-    lines = REPLICA_SCHEMATIC.read_text().splitlines()
-    start = next((k for k, line in enumerate(lines) if line.lower().startswith(".subckt helda_replica_stack ")), None)
-    if start is None:
-        raise ModelError(f"{REPLICA_SCHEMATIC.name} holds no helda_replica_stack")
-    end = next(k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends"))
-    cell = [line.replace("helda_replica_stack", "model_replica_stack") for line in lines[start:end + 1]]
+    block = subckt_block(schematic_text(REPLICA_SCHEMATIC), "helda_replica_stack")
+    cell = [line.replace("helda_replica_stack", "model_replica_stack") for line in block]
     return ["* the replica's read stack, as its schematic holds it", *cell, ""]
 
 
