@@ -14,15 +14,15 @@ sense instant follows the cell current over process, supply and temperature. The
 is synthesised, placed and routed by the kit's stock OpenROAD flow.
 
 Every figure below names its source (extracted, schematic or model) and the run that made it.
-Unless a row says otherwise, the figures come from ``.ci/run`` of commit 2071e15 on a clean
+Unless a row says otherwise, the figures come from ``.ci/run`` of commit 5777ea8 on a clean
 clone, held to two cores of one machine, called the sign-off run here. In that run column 0 with
-the reference column and the cell were simulated from their extracted layouts, the other fifteen
-columns, the replica, decoders and timing from their schematics with extracted or estimated wire
-loads, and the control from its routed netlist with each net's capacitance. The later run of
-commit 5777ea8 simulates the replica, the timing block and both decoders extracted as well. Its
-figures are in the README's results (read access at ss 1.08 V 3.42 ns, read margin 85.0 mV at
-ff 0.9 V), and its pattern at tt 0.9 V gave no value. This datasheet's tables are not yet
-renewed from it, except the layout.
+the reference column, the cell, the replica, the timing block and both row decoders were
+simulated from their extracted layouts (capacitance only), the other fifteen columns as
+schematics of extracted cells with wire loads taken from the extracted column or estimated, and
+the control from its routed netlist with each net's capacitance. Its pattern at tt 0.9 V stopped
+with a simulator error and gave no value. The layout figures come from ``signoff run
+signoff/macro.toml`` in the same clone after that run. Figures from earlier runs, whose replica,
+timing block and decoders were schematics, name their run.
 
 Operating conditions
 --------------------
@@ -80,14 +80,23 @@ Pins
      - common
 
 Every input may change at the rising edge of CLK itself, so your own flops on the same clock can
-drive HELDA directly. The control's flow repairs hold on every input path against its clock tree,
-and the table gives the setup and hold times at the pins, measured on the routed control's
+drive HELDA directly. Launch every input from flops on the rising edge of CLK. The control's flow
+repairs hold on every input path against its clock tree, and it signs off inputs that settle
+within 2.5 ns after that edge at the kit's slow and fast Liberty corners (1.08 V 125 C and
+1.32 V -40 C). At 0.9 V, where the kit has no Liberty, the edge bench changes every input as CLK
+rises and reads every bit right at every corner.
+
+The table gives the setup and hold times at the pins, measured on the routed control's
 transistors with 200 ohm sources and 50 ps edges (``make pin-timing``, ``doc/pin_timing.rst``).
 Each figure is the worst of tt, ss and ff and of the input's rising and falling edge. A negative
-hold time means that the input may change that long before the edge. The other address and data
-bits go through the same flop cells and repair and were not measured alone.
+hold time means that the input may change that long before the edge. These setup times hold from
+each input to its own port register only. WEN also loads the write-data register and, with REN,
+RADDR and WADDR, sets the write-through flag, through longer paths whose setup was not measured.
+A WEN that changes as late as its figure below allows can therefore leave the previous word in
+the write-data register, so the cycle writes that word and a write-through read is wrong. WADDR
+and the other address and data bits were not measured.
 
-.. list-table:: Input timing at the pins
+.. list-table:: Input timing at the pins, each to its own port register
    :header-rows: 1
 
    * - Input
@@ -96,30 +105,30 @@ bits go through the same flop cells and repair and were not measured alone.
      - Setup, 0.9 V
      - Hold, 0.9 V
    * - RADDR0
-     - 281 ps
-     - -96 ps
-     - 571 ps
-     - -226 ps
-   * - WDATA0
-     - 326 ps
-     - -116 ps
-     - 616 ps
-     - -231 ps
-   * - REN
-     - 276 ps
+     - 256 ps
      - -86 ps
-     - 596 ps
-     - -186 ps
+     - 566 ps
+     - -211 ps
+   * - WDATA0 (WEN high)
+     - 236 ps
+     - -86 ps
+     - 576 ps
+     - -236 ps
+   * - REN
+     - 246 ps
+     - -81 ps
+     - 541 ps
+     - -156 ps
    * - WEN
-     - 257 ps
-     - -82 ps
-     - 522 ps
-     - -187 ps
+     - 237 ps
+     - -76 ps
+     - 487 ps
+     - -166 ps
    * - RST_N release (recovery, removal)
-     - 608 ps
+     - 593 ps
      - -64 ps
-     - 1175 ps
-     - -162 ps
+     - 1133 ps
+     - -150 ps
 
 RST_N must be asserted and released while CLK is low. A reset in the high phase clears the write
 address and data under an open write wordline, and the row being written can then take a mix of
@@ -142,15 +151,15 @@ finish within the high phase, and the bitlines are precharged in the low phase.
 
 At ss -20 C 0.9 V the read runs past the falling edge. The timing block keeps the bitlines
 released and the sense amplifiers enabled until about 2.0 ns after CLK falls (0.8 ns at ff 85 C
-1.32 V), so the sense amplifiers resolve before the precharge starts, and RDATA is valid 7.3 ns
-after the rising edge. The hold times come from copies of the pattern deck at ss and of the
-access deck at ff (extracted slice, routed control) and are given in the design notes, and the
-7.3 ns from the sign-off run's pattern at ss 0.9 V (extracted).
+1.32 V), so the sense amplifiers resolve before the precharge starts. These holds come from
+copies of the pattern deck at ss and of the access deck at ff (extracted slice, schematic timing
+block, routed control) and are given in the design notes. In the sign-off run of commit a7f33fd
+RDATA was valid 7.3 ns after the rising edge at ss 0.9 V (pattern, extracted slice).
 
 The precharge takes what is left of the low phase after the held release, so the low phase must
 be at least 5 ns, and at 80 MHz the high phase may be 5 to 7.5 ns. The pattern at ss -20 C
 0.9 V with a 7.5 ns high phase read every bit right, with RDATA valid 7.26 ns after the edge
-(``make long-high``, extracted slice, routed control, outside CI).
+(``make long-high`` in the tree of commit 656e51d, extracted slice, routed control, outside CI).
 
 A read of the address that is written in the same cycle returns the new word (write-through).
 RDATA is not held across cycles without a read. In such a cycle it shows the last word read or,
@@ -160,10 +169,10 @@ cycle n+1.
 
 .. image:: read_cycle.png
 
-The picture shows the read of a stored 0 at tt 1.2 V 27 C from the sign-off run's access bench
-(extracted slice): RWLE opens the wordline, ISO closes the sense amplifiers' inputs once the
-replica bitline trips, REF falls at about half the rate of RBL, and the lines are precharged
-about 0.8 ns after CLK falls.
+The picture shows the read of a stored 0 at tt 1.2 V 27 C from the access bench of the sign-off
+run of commit a7f33fd (extracted slice): RWLE opens the wordline, ISO closes the sense
+amplifiers' inputs once the replica bitline trips, REF falls at about half the rate of RBL, and
+the lines are precharged about 0.8 ns after CLK falls.
 
 Electrical characteristics
 --------------------------
@@ -177,125 +186,80 @@ and temperature.
 
    * - Parameter
      - Condition
-     - tt
-     - ss
-     - sf
-     - fs
-     - ff
+     - Value
      - Limit
      - Source
    * - Read access, CLK to RDATA
      - 1.08 V
-     - 2.96 ns
-     - 3.78 ns
-     - 2.96 ns
-     - 2.98 ns
-     - 2.36 ns
+     - 3.42 ns at ss, 2.70 ns at tt and sf, 2.75 ns at fs, 2.20 ns at ff
      - at most 4 ns
-     - extracted
-   * - Read access, CLK to RDATA
-     - corner's supply
-     - 2.32 ns
-     - 3.78 ns
-     - 2.96 ns
-     - 2.02 ns
-     - 1.67 ns
-     -
      - extracted
    * - Bit errors, write and read both values and a write-through
      - corner's supply
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0 at every corner
      - 0
      - extracted
    * - Bit errors, checkerboard, inverse and read-modify-write at 80 MHz
      - 0.9 V
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0 at ss, sf, fs and ff, and no value at tt, where the simulation stopped at 170.5 ns
      - 0
      - extracted
    * - Bit errors, every input changing as CLK rises, six cycles with a write-through
      - 0.9 V
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0 at every corner
      - 0
      - extracted
-   * - Last address bit to RWLE or WWLE
+   * - Last address bit to RWLE or WWLE, least of the corners
      - corner's supply
-     - 323 ps
-     - 513 ps
-     - 405 ps
-     - 282 ps
-     - 233 ps
+     - 219 ps at ff
      - at least 150 ps
-     - schematic
-   * - REF fall over a '0' bitline's fall
+     - extracted
+   * - Last address bit to RWLE or WWLE over the pattern, least of the corners
+     - 0.9 V
+     - 458 ps at ff, and no value at tt
+     - at least 150 ps
+     - extracted
+   * - REF fall over a '0' bitline's fall, RWLE to ISO
      - corner's supply
-     - 0.468
-     - 0.454
-     - 0.455
-     - 0.479
-     - 0.469
+     - 0.451 (sf) to 0.486
      - 0.45 to 0.55
      - extracted
-   * - Read margin, mean less 5 sigma, 30 samples
+   * - Read margin, mean less 5 sigma, 30 samples, worse stored value
      - 0.9 V
-     -
-     - 160.1 mV
-     -
-     -
-     - 109.7 mV
+     - 85.0 mV at ff (a stored 0), the lesser of ss and ff
      - at least 20 mV
+     - extracted
+   * - Read margin of a stored 0 and a stored 1, mean (sigma), 30 samples
+     - 0.9 V
+     - ss 200.9 (21.1) and 179.1 (8.3) mV, ff 142.6 (11.5) and 143.5 (7.4) mV
+     -
      - extracted
    * - Write trip, mean less 5 sigma, 30 samples, worse side
      - 0.9 V
-     -
-     - 110.6 mV
-     -
-     -
-     -
+     - 110.6 mV at ss (QB side, mean 183.9 mV, sigma 14.7 mV), 141.4 mV on the Q side
      - at least 100 mV
      - extracted cell
    * - Sense amplifier offset sigma, 30 samples
      - 0.9 V
-     - 4.81 mV
-     - 4.20 mV
-     -
-     -
-     -
+     - 4.81 mV at tt, 4.20 mV at ss
      - at most 6 mV
      - schematic
    * - Power, a read and a write every cycle at 80 MHz
-     - 1.2 V, 27 C
-     - 0.404 mW
-     -
-     -
-     -
-     -
+     - tt 1.2 V 27 C
+     - 0.408 mW (VDDA 0.106 mW, VDD 0.302 mW)
      - at most 0.7 mW
      - extracted
    * - Standby current of VDDA, clock stopped (VDD beside it)
-     - 1.32 V, 85 C
-     -
-     -
-     -
-     -
-     - 1.70 uA (1.83 uA)
+     - ff 1.32 V 85 C
+     - 1.70 uA (2.00 uA)
      - at most 2 uA
      - extracted
 
-Read margin, write trip and sense offset come from thirty fixed-seed mismatch samples. The read
-margin is the bitline-to-reference differential as ISO closes less the same sense amplifier's
-offset, found in the circuit by a search on the latch's own decision.
+The record of the sign-off run keeps only the least address gap and the range of the REF slope
+over the corners, and not the read access at each corner's own supply, so the table gives no
+more. Read margin, write trip and sense offset come from thirty fixed-seed mismatch samples. The
+read margin is the bitline-to-reference differential as ISO closes less the same sense
+amplifier's offset, found in the circuit by a search on the latch's own decision.
 
 Read model
 ----------
@@ -306,85 +270,67 @@ C dV/dt = -I(V) with I(V) from a DC sweep of its stacks and C measured on the li
 instant follows the replica's fall to the sense inverter's trip. Spreads come from twelve
 fixed-seed mismatch instances of each block. The sense amplifier's noise is an estimate from
 ``.noise`` at its balanced operating point, because ngspice has no periodic noise analysis, and
-every error probability below uses that estimate.
+every error probability uses that estimate.
 
-.. list-table:: Model at 0.9 V, each corner's process and temperature (sign-off run)
+.. list-table:: Model, each corner's process and temperature (sign-off run)
    :header-rows: 1
 
    * - Corner
-     - dV0, model (transistors)
-     - dV1, model (transistors)
-     - Agreement
-     - Offset sigma
-     - Margin, mean less 5 sigma
-     - Error of a stored 0
-     - Read end
+     - Agreement at 0.9 V
+     - Margin at 0.9 V, mean less 5 sigma
+     - Lowest supply
    * - tt
-     - 207.4 mV (225.6)
-     - 217.0 mV (208.4)
-     - 8.10 %
-     - 3.49 mV
-     - 121.7 mV
-     - 2.4e-34
-     - 3.33 ns
+     - 11.2 %
+     - 89.0 mV
+     - 0.714 V
    * - ss
-     - 273.1 mV (293.6)
-     - 248.2 mV (239.5)
-     - 6.99 %
-     - 3.15 mV
-     - 138.4 mV
-     - 1.4e-24
-     - 4.89 ns
+     - 7.56 %
+     - 91.4 mV
+     - 0.814 V
    * - sf
-     - 217.2 mV (234.2)
-     - 216.9 mV (206.3)
-     - 7.27 %
-     - 3.11 mV
-     - 116.1 mV
-     - 2.0e-27
-     - 3.51 ns
+     - 10.49 %
+     - 82.9 mV
+     - 0.778 V
    * - fs
-     - 191.6 mV (209.5)
-     - 212.9 mV (205.1)
-     - 8.53 %
-     - 4.22 mV
-     - 120.6 mV
-     - 2.7e-42
-     - 3.22 ns
+     - 12.94 %
+     - 86.7 mV
+     - no value
    * - ff
-     - 159.1 mV (176.1)
-     - 180.9 mV (172.2)
-     - 9.66 %
-     - 8.75 mV
-     - 92.0 mV
-     - 1.6e-32
-     - 2.46 ns
+     - 12.48 %
+     - 48.6 mV
+     - no value
+   * - Limit
+     - within 15 %
+     - at least 20 mV
+     - at most 0.85 V (stretch goal)
 
-dV0 and dV1 are the differentials at ISO for a stored 0 and 1, the transistor figures from the
-margin bench's circuit without mismatch. The error of a stored 1 is far smaller at every corner.
-The noise sigma in these errors is an estimate, 0.04 to 0.07 mV. The read end is the sense
-instant, the latch's resolution at the margin of a 6-sigma bit and the SR latch, from the clock
-edge.
+The agreement is the difference between the model's differential at ISO and that of a transistor
+read in the margin bench's circuit with the corner's models and no mismatch, as a share of the
+transistor figure, for the worse stored value. The margin is the model's differential less its
+offset, mean less 5 sigma of the worse stored value, with the spreads of the stacks, the
+reference row, the sense instant, the offset and the noise estimate. It lies below the margin
+bench's at both of that bench's corners (91.4 against about 95.4 mV at ss, from the mean and
+sigma above, and 48.6 against 85.0 mV at ff), so the model is pessimistic there. The record of
+the sign-off run keeps none of the model's differentials, offset sigmas, error probabilities or
+read ends, so they are not given here.
 
-The read must also end 6 sigma inside the window that the circuit has: the 5 ns high phase plus
-the timing block's hold of the release after CLK falls, both from the model's own transient of
-the timing block at that corner and supply, with GO from the routed control's clock tree, toggle
-flop and hold buffer and RWLE loaded by the read decoder. The read end's sigma comes from the
-replica pair, the sense inverter and the delay chain, which are common to the whole macro. At
-0.9 V the window is 6.38 ns (ff) to 6.95 ns (ss), and at ss the read ends 5.92 ns after the
-edge. The lowest supply where both the error (at most 1e-9) and that timing hold is 0.772 V at
-tt, 0.876 V at ss, 0.798 V at sf, 0.733 V at fs and 0.650 V at ff, each bound by the read end.
-The stretch goal of 0.85 V is missed at ss.
+The lowest supply is the lowest at which the error of a bit is at most 1e-9 and the read ends
+6 sigma inside the window that the circuit has: the 5 ns high phase plus the timing block's hold
+of the release after CLK falls, both from the model's own transient of the timing block at that
+corner and supply, with GO from the routed control's clock tree, toggle flop and hold buffer and
+RWLE loaded by the read decoder. The read end's sigma comes from the replica pair, the sense
+inverter and the delay chain, which are common to the whole macro. The stretch goal of 0.85 V is
+met at tt, ss and sf. At fs and ff the model's walk down the supply stopped before it found a
+value, with too few points on ISO's rise at 0.6 V at fs and an empty waveform at ff, so those
+corners have none (``signoff/pending``).
 
 .. image:: model_sweeps.png
 
-The curves come from ``make model-sweeps`` (``doc/model_sweeps.csv``) at tt, each temperature
-from 1.32 V down to the first supply at which the macro does not read: 0.6 V at -20 C and 0.5 V
-at 27 C and 85 C. At 0.6 V and 27 C the model solves but the transistor read beside it does not,
-and the file says so. Over the thirty-sample runs the model's offset sigma is below the in-situ
-offset's at ss (3.2 against 4.6 mV) and above it at ff (8.7 against 5.6 mV). At ss the
-differential sets the margin's sigma (about 27 mV), so the model's margin there is about 1 mV
-optimistic, and at ff its margins are pessimistic.
+The curves come from ``make model-sweeps`` (``doc/model_sweeps.csv``), committed with commit
+ac202aa, before the replica, timing block and decoders were drawn, and not made again since.
+They run at tt, each temperature from 1.32 V down to the first supply at which the macro
+does not read: 0.6 V at -20 C and 0.5 V at 27 C and 85 C. At 0.6 V and 27 C the model solves but
+the transistor read beside it does not, and the file says so.
 
 Layout
 ------
@@ -453,14 +399,17 @@ What is not covered
   (REF's band, the wordlines), and the whole macro has no layout, abstract or Liberty view.
 - The replica's drawn lines carry less wiring than a data bitline and row (9.2 against 17 fF on
   RBLR, 31 against 46 fF on RWLR), so the sense instant comes earlier than the design intends.
-  Every row below is met with it.
+  Every row of the sign-off run that gave a value is met with it.
 - The control's timing at 0.9 V is shown by the transistor benches, because the kit has no
   0.9 V Liberty.
 - Noise in every error probability is an estimate from ``.noise``.
 - Every signed-off bench runs the clock with a 5 ns high phase. The 7.5 ns high phase was run
-  once at ss -20 C 0.9 V outside CI (``make long-high``), with no bit error.
-- Setup and hold were measured on one address bit, one data bit, REN, WEN and RST_N at tt, ss
-  and ff, not on sf and fs.
+  once at ss -20 C 0.9 V outside CI (``make long-high`` in the tree of commit 656e51d, before
+  the replica, timing block and decoders were drawn), with no bit error.
+- Setup was measured only from each input to its own port register. The setup of WEN to the
+  write-data register, and of WEN, REN, RADDR and WADDR to the write-through flag, was not
+  measured. Setup and hold were measured on one address bit, one data bit, REN, WEN and RST_N at
+  tt, ss and ff, not on sf and fs.
 - The crossed corners in ``doc/crossed_corners.rst`` hold no pattern, power or leakage run, and
   their cell and sense results come from a pass before the routed control went into the decks.
   They were not run again with the input hold buffers.

@@ -283,6 +283,12 @@ Findings
        reads of the word written the cycle before, a write-through and cycles with REN or WEN
        low, no bit error at 0.9 V at every corner; ``flow`` hold slack at both corners;
        ``make pin-timing`` for setup and hold.
+   * - H2
+     - The pin table's setup times hold only to each input's own register. WEN also reaches the
+       write-data register and the write-through flag by longer, unmeasured paths.
+     - serious
+     - The pin tables say so.
+     - reading
    * - V1
      - REF runs about 105 um along the sense band, which adds 20 to 30 fF where
        ``helda_macro.sp`` estimates 12 fF. The REF slope ratio at ss, 0.454 before the leaves

@@ -471,9 +471,11 @@ def write_doc(results):
         "The control registers every input of HELDA at the rising edge of CLK, and RST_N clears its flops",
         "asynchronously. The routed control's clock tree (a root buffer and eight leaf buffers) delays the",
         "flops' clock behind the CLK pin, so the flow repairs hold on the input paths with buffers. This page",
-        "gives the setup and hold time of each input at the pins, measured on the routed transistor netlist",
-        "with its wire capacitance. Each input must have a hold time of zero or less at every corner and at",
-        "0.9 V (HELDA architecture, section Pins), so that a chip's own flops on the same clock can drive it.",
+        "gives the setup and hold time of each tested input at the pins to its own port register, measured",
+        "on the routed transistor netlist with its wire capacitance. WEN also loads the write-data register",
+        "and, with REN, RADDR and WADDR, sets the write-through flag, through longer paths whose setup is not",
+        "measured here. Each input must have a hold time of zero or less at every corner and at 0.9 V (HELDA",
+        "architecture, section Pins), so that a chip's own flops on the same clock can drive it.",
         "",
     ]
 

@@ -76,7 +76,8 @@ ss -20 C 0.9 V, so SAE rises near the end of the 5 ns high phase. The timing blo
 holds the lines released, and SAE high, until about 2.0 ns after CLK falls at ss 0.9 V and
 0.8 ns at ff 85 C 1.32 V, and the latches resolve before the precharge starts. The model reads
 the same window from its own transient of the timing block, with GO from the routed control's
-clock path, and its vmin at ss is bound by that read end (`doc/design_notes.rst`).
+clock path, and in the run of commit 2071e15 its vmin at ss was bound by that read end
+(`doc/design_notes.rst`).
 
 Every input may change at the rising edge of CLK. The control's SDC gives every input a minimum
 delay of 0, so the stock flow puts hold buffers on the input paths against the clock tree, and
@@ -87,12 +88,12 @@ corner. With the earlier control, which assumed inputs 1 ns after the edge, the 
 The margin bench holds the timing, replica, read decoder, the extracted slice and fifteen dummy
 bitlines, each with its own sense amplifier on REF. The margin is RBL minus REF as ISO crosses
 VDD/2, less the offset of the same amplifier, found by false position on its latch's imbalance
-with both lines driven from sources. Over the thirty samples of the sign-off run (extracted
-slice) that in-situ offset has a mean of +1.50 mV and a sigma of 4.59 mV at ss, and +2.45 mV and
-5.62 mV at ff (`doc/design_notes.rst`).
-The model's own figures at 0.9 V, each from its block
-simulations at that corner, are in `doc/datasheet.rst`, and every error probability in them uses
-a noise sigma that is an estimate from `.noise`.
+with both lines driven from sources. Over the thirty samples of the sign-off run of commit
+a7f33fd (extracted slice, schematic replica, timing and decoder) that in-situ offset had a mean
+of +1.50 mV and a sigma of 4.59 mV at ss, and +2.45 mV and 5.62 mV at ff
+(`doc/design_notes.rst`). The model's agreement, margin and lowest supply at each corner are in
+`doc/datasheet.rst`, and its error probabilities use a noise sigma that is an estimate from
+`.noise`.
 
 The routed control is what ran: in the run folder of the access bench at tt of the sign-off run,
 `cells.spice` holds `helda_ctrl` with the clock tree `clknet_0_CLK`, its hold buffers and 242
@@ -187,20 +188,27 @@ testbench, compile `rtl/helda_macro_model.sv`, `rtl/helda_ctrl.sv` and `rtl/held
 | VSS | ground | common |
 
 Every input may change at the rising edge of CLK itself, as a chip's own flops on the same clock
-change it. The setup and hold times below are measured at the pins on the routed control's
-transistors with its wire capacitance (`make pin-timing`, `doc/pin_timing.rst`), each the worst
-of tt, ss and ff and of the input's rising and falling edge. A negative hold time means that the
-input may change that long before the edge. For RST_N they are recovery and removal. WADDR and
-the other address and data bits were not measured alone. They go through the same flop cells and
-hold repair, and the edge bench changes all of them at the clock edge at every corner.
+change it. Launch every input from flops on the rising edge of CLK. The control's flow signs off
+inputs that settle within 2.5 ns after that edge at the kit's slow and fast Liberty corners
+(1.08 V 125 C and 1.32 V -40 C).
 
-| Input | Setup, 1.08 to 1.32 V | Hold, 1.08 to 1.32 V | Setup, 0.9 V | Hold, 0.9 V |
+The setup and hold times below are measured at the pins on the routed control's transistors with
+its wire capacitance (`make pin-timing`, `doc/pin_timing.rst`), each the worst of tt, ss and ff
+and of the input's rising and falling edge. A negative hold time means that the input may change
+that long before the edge. For RST_N they are recovery and removal. These setup times hold from
+each input to its own port register only. WEN also loads the write-data register and, with REN,
+RADDR and WADDR, sets the write-through flag, through longer paths whose setup was not measured.
+A WEN that changes as late as its figure below allows can therefore leave the previous word in
+the write-data register, so the cycle writes that word and a write-through read is wrong. WADDR
+and the other address and data bits were not measured.
+
+| Input, seen at its own port register | Setup, 1.08 to 1.32 V | Hold, 1.08 to 1.32 V | Setup, 0.9 V | Hold, 0.9 V |
 |---|---|---|---|---|
-| RADDR[3:0] (RADDR0 measured) | 281 ps | -96 ps | 571 ps | -226 ps |
-| WDATA[15:0] (WDATA0 measured) | 326 ps | -116 ps | 616 ps | -231 ps |
-| REN | 276 ps | -86 ps | 596 ps | -186 ps |
-| WEN | 257 ps | -82 ps | 522 ps | -187 ps |
-| RST_N release | 608 ps | -64 ps | 1175 ps | -162 ps |
+| RADDR0 | 256 ps | -86 ps | 566 ps | -211 ps |
+| WDATA0 (WEN high) | 236 ps | -86 ps | 576 ps | -236 ps |
+| REN | 246 ps | -81 ps | 541 ps | -156 ps |
+| WEN | 237 ps | -76 ps | 487 ps | -166 ps |
+| RST_N release | 593 ps | -64 ps | 1133 ps | -150 ps |
 
 A read of an address that is written in the same cycle returns the new word (write-through).
 RDATA is not held across cycles without a read. In such a cycle it shows the last word read or,
